@@ -1,0 +1,31 @@
+# pucbandgap build
+
+CELLS := pucbandgap_core pucbandgap_bias pucbandgap_startup pucbandgap_trim
+NETLISTS := $(CELLS:%=build/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+.PHONY: all netlists test signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# regenerate the core schematic from its writer
+xschem/pucbandgap_core.sch: xschem/pucbandgap_core.tcl
+	tclsh $<
+
+# netlist one leaf cell; xschem wants its folder under HOME
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+test:
+	tclsh tests/all.tcl
+
+signoff: netlists
+	signoff run signoff/pucbandgap.toml
+
+clean:
+	rm -rf build
