@@ -52,12 +52,12 @@ C {devices/lab_pin.sym} 820 330 0 0 {name=l26 sig_type=std_logic lab=vnc}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l27 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {cascode} 860 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 500 0 0 {name=MND W=1 L=6 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 500 0 0 {name=MND W=0.5 L=12 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 470 0 0 {name=l29 sig_type=std_logic lab=vnc}
 C {devices/lab_pin.sym} 820 530 0 0 {name=l30 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l32 sig_type=std_logic lab=vnc}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {strong inversion, vnc = VBE + VGS tracks the pair's vn} 860 480 0 0 0.2 0.2 {}
+T {weak device lifts vnc so MN1 keeps 0.15 V under MN1C at ss_cold} 860 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 800 700 0 0 {name=QN model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 670 0 0 {name=l34 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 780 700 0 0 {name=l35 sig_type=std_logic lab=vss}

@@ -106,7 +106,7 @@ foreach {name source drain w reason} {
 }
 
 # MN1 cascode on vnc, keeps MN1's drain fixed against vdd
-mos n MN1C 0 500 vp vnc a1 vss 80 20 {long against impact ionisation at 5.5 V, wide so MN1 keeps 0.15 V}
+mos n MN1C 0 500 vp vnc a1 vss 20 20 {long against impact ionisation at 5.5 V, small gate so vnc charges fast at start-up}
 
 # NMOS pair in weak inversion, MN1 two units against MN2 one
 mos n MN1a 400 700 a1 vng na vss 20 3 {pair unit, gm/ID near 20}

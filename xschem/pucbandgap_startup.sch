@@ -10,6 +10,7 @@ C {devices/iopin.sym} 80 -100 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 160 -100 0 0 {name=p3 lab=vn}
 C {devices/iopin.sym} 240 -100 0 0 {name=p4 lab=vp}
 C {devices/iopin.sym} 320 -100 0 0 {name=p5 lab=vpc}
+C {devices/iopin.sym} 400 -100 0 0 {name=p6 lab=vnc}
 T {weak pull-up, about 0.1 uA at 3.3 V} 60 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 100 0 0 {name=MU1 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -101,3 +102,9 @@ C {devices/lab_pin.sym} 820 230 0 0 {name=l65 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l66 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l67 sig_type=std_logic lab=vss}
 T {injector on vpc, opens the cascodes when vpc starts at vdd} 860 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 200 0 0 {name=MI3 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l68 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l69 sig_type=std_logic lab=vnc}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l70 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=l71 sig_type=std_logic lab=vss}
+T {follower lifts vnc, whose large MN1C gate the bias stack charges too slowly} 1260 180 0 0 0.2 0.2 {}
