@@ -23,19 +23,19 @@ C {devices/lab_pin.sym} 20 70 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l2 sig_type=std_logic lab=b4}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l3 sig_type=std_logic lab=trim4}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {twice the NMOS width for equal drive} 60 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=MN4 W=0.84 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {static logic, so drive is uncritical; the other four inverters are the same} 60 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=MN4 W=0.84 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l5 sig_type=std_logic lab=b4}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l7 sig_type=std_logic lab=trim4}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {minimum 5 V device} 60 280 0 0 0.2 0.2 {}
+T {L=4 keeps its thermal noise positive when fully on (the kit reads negative below L=2)} 60 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 100 0 0 {name=MP3 W=1.68 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l10 sig_type=std_logic lab=b3}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l11 sig_type=std_logic lab=trim3}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 300 0 0 {name=MN3 W=0.84 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 300 0 0 {name=MN3 W=0.84 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l13 sig_type=std_logic lab=b3}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l15 sig_type=std_logic lab=trim3}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 820 70 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l18 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l19 sig_type=std_logic lab=trim2}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 300 0 0 {name=MN2 W=0.84 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 300 0 0 {name=MN2 W=0.84 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l21 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l23 sig_type=std_logic lab=trim2}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 1220 70 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l26 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l27 sig_type=std_logic lab=trim1}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l28 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 300 0 0 {name=MN1 W=0.84 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 300 0 0 {name=MN1 W=0.84 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l29 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l31 sig_type=std_logic lab=trim1}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 1620 70 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1620 130 0 0 {name=l34 sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l35 sig_type=std_logic lab=trim0}
 C {devices/lab_pin.sym} 1620 100 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 300 0 0 {name=MN0 W=0.84 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 300 0 0 {name=MN0 W=0.84 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l37 sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l39 sig_type=std_logic lab=trim0}

@@ -1,0 +1,60 @@
+pucbandgap output noise at 10 Hz
+.include $ROOT/spice/pucbandgap.spice
+
+* supply through the board resistance
+vsupply supply 0 dc {vdd} ac 1
+rsupply supply vdd 10
+
+* Run at code 31, because every bypass switch is then off and R2 is largest.
+* A fully-on switch gets negative thermal noise from the kit models.
+rtrim4 vdd trim4 10k
+rtrim3 vdd trim3 10k
+rtrim2 vdd trim2 10k
+rtrim1 vdd trim1 10k
+rtrim0 vdd trim0 10k
+
+xdut vdd 0 vref iptat1 iptat2 trim4 trim3 trim2 trim1 trim0 pucbandgap
+
+* next-stage loads
+xgate 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2
+cwire vref 0 0.5p
+vsense1 iptat1 load1 0
+xload1 load1 load1 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4
+vsense2 iptat2 load2 0
+xload2 load2 load2 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4
+
+* Start near the running state, because the noise analysis solves its own operating
+* point and fails to converge from scratch. The loop check below still applies.
+.nodeset v(xdut.vp)={vdd-1.24} v(xdut.vpc)={vdd-1.76} v(xdut.vn)=1.69 v(xdut.vnc)=2.21 v(vref)=1.23
+.nodeset v(xdut.xcore.na)=0.68 v(xdut.xcore.nb)=0.68 v(xdut.xcore.e1)=0.64 v(xdut.xcore.a1)=0.96
+.nodeset v(xdut.xbias.ng)=0.96 v(xdut.xstartup.s)=0.63 v(xdut.xstartup.ns)=0.63
+
+.save v(vref) i(vsense1)
+
+.control
+set num_threads=1
+
+* check the loop at the operating point
+op
+let current = i(vsense1)
+echo "loop current $&current A at the operating point"
+set running = 0
+if current > 0.5e-6
+  set running = 1
+end
+
+* noise power at 10 Hz with every contribution kept
+save all
+set sqrnoise
+noise v(vref) vsupply lin 1 10 10 1
+
+* write the contributions for the check that follows this run
+setplot noise1
+set filetype=ascii
+if $running = 1
+  write noise.raw
+else
+  echo "loop off, so no noise output"
+end
+.endc
+.end
