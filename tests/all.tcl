@@ -31,8 +31,7 @@ if {$skipped > 0} {
     puts stderr "tests: $skipped of $total were skipped"
     exit 1
 }
+puts "tests: [expr {$total - $failures - $skipped}] passed, $failures failed"
 if {$failures > 0} {
-    puts stderr "tests: $failures of $total failed"
     exit 1
 }
-puts "tests: all $total passed"

@@ -1,0 +1,108 @@
+Design review
+=============
+
+This table follows each finding of the plan's review through to the bench, row, run or
+fault that covers it in this project. A finding whose cover is not built yet is also a
+row of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The plain loop misses line regulation and PSR, because MP2 and MN1 take the whole
+       supply change.
+     - fatal
+     - Cascodes MP1C and MP2C on vpc and MN1C on vnc. The plain loop was measured once
+       (23.5 to 26.8 mV/V, 32.7 dB at tt) and kept in the design notes.
+     - linereg (line_regulation, codes 0, 16 and 31, with the source-drain voltages of
+       MP1, MP2, MN1 and MN2 at 3.0 and 5.5 V), psr (psr_1khz), function at ss_cold
+       for the headroom
+   * - R2
+     - A sense NMOS with its source at vss releases the loop far below its operating
+       point.
+     - fatal
+     - The sense is a replica of MN2 (MSa, MSb) over its own pnp unit against a weak
+       pull-up.
+     - startup at every corner at -40 and 125 C. The release point and the 1 us and
+       1 ms ramps are not measured yet (pending: startup-release, startup-ramps).
+   * - R3
+     - The startup bench passes a dead loop whose VREF sits still.
+     - serious
+     - settle_us stands only if I1 is above 0.5 uA and VREF within 1.10 to 1.30 V at
+       400 us.
+     - startup row; fault tests/faults/startup_injector_tied.patch, which ties the
+       injectors' gates and must fail the startup row
+   * - R4
+     - A weak cascode bias leaves MP3 and MPB in triode.
+     - serious
+     - Bias diode MPD at W/L 0.5/10 and a cascoded feed (MPS, MPSC).
+     - function bench prints the source-drain and saturation voltages of MP3 and MPB1
+       (0.273 V against 0.158 V for MP3 at ss_cold)
+   * - R5
+     - The noise bench reads the kit's negative switch noise.
+     - serious
+     - Noise at code 31, every contribution checked for a negative or nan term. The
+       trim inverters' NMOS were lengthened to L = 4 um, as the kit also gives them
+       negative noise at L = 0.5 um.
+     - noise bench with scripts/noise_check.tcl; tests/noise.test with a resistor
+       divider of known noise; codes 31 and 16 compared once at tt (design notes)
+   * - R6
+     - The model's VT ln 4 and nominal mirror ratios miss by more than 2 mV.
+     - serious
+     - Fit dVBE(T) and the branch currents from block runs at each corner.
+     - not built yet (pending: model, pucbandgap:spec:model_agreement)
+   * - R7
+     - Leakage out of vp at 125 C moves VREF.
+     - serious
+     - Leakage budgeted at 0.4 nA, modelled or shown negligible.
+     - one dc sweep at ff_hot with and without the injectors, 10.5 uV apart at 125 C
+       (design notes)
+   * - R8
+     - The loop-gain formula was wrong.
+     - minor
+     - Corrected to 2 / (2 + ln 4).
+     - loop bench (loop_gain) at every corner
+   * - R9
+     - The bias stack draws twice its budget.
+     - minor
+     - Budget corrected.
+     - supply bench (supply_current)
+   * - R10
+     - VREF at ff_hot nears 1.30 V with the plain loop.
+     - serious
+     - The cascodes of R1.
+     - vref_untrimmed at ff_hot, best_code of the trim search at ff_hot
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - With the loop off, vpc sits at vdd and cuts off every mirror unit under its
+       cascode, so an injector on vp alone can't start the loop. A fast supply fall
+       leaves vpc above the new supply. A run with MI2 taken out failed to start at tt
+       and ss_cold in the startup, startup_vpc and supply_step benches, so the case held.
+     - fatal
+     - The injector MI2 pulls vpc while the sense says the loop is off.
+     - own rows startup_vpc_high (vp and vpc start at vdd) and supply_step (5.5 to
+       3.0 V in 1 us at 150 us), both at every corner at -40 and 125 C
+   * - 2
+     - The rows that must hold on the extracted core are judged on the schematic.
+     - serious
+     - A kind analog configuration for pucbandgap_core with the extracted core put
+       back, failing when that netlist is missing, and DRC and LVS of the core.
+     - not built yet (pending: pucbandgap_core-analog, pucbandgap_core-layout)

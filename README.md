@@ -1,0 +1,102 @@
+# pucbandgap
+
+pucbandgap is a trimmed 1.2 V bandgap reference with two 1 uA PTAT bias outputs for a
+SKY130 power-management chip. It runs from 3.0 to 5.5 V over -40 to 125 C and is built
+from the kit's 5 V MOS devices, pnp_05v5 bipolars and res_high_po resistors.
+
+```
+               vdd
+                |
+   +------------+--------------------------------------------+
+   |  pucbandgap_bias        pucbandgap_core                  |
+   |  vpc, vnc  ---------->  PMOS mirror MP1 MP2 MP3 MPB1 MPB2|---> iptat1
+   |                          with cascodes on vpc            |---> iptat2
+   |  pucbandgap_startup      NMOS pair MN1 (MN1C on vnc) MN2 |
+   |  sense replica of MN2 -> R1, Q1 (4 units), Q2 (1 unit)   |
+   |  injectors on vp, vpc    MP3 -> VREF -> R2 -> node B     |---> vref
+   |                          R2 trim segments, NMOS bypass   |
+   |  pucbandgap_trim         ^                               |
+   |  five inverters ---------+ b4..b0                        |
+   +-----^------------------------------------------------------+
+         |
+   trim4..trim0                 vss
+```
+
+The core is a self-biased current-mirror bandgap with one pnp pair. Q2 carries the
+CTAT branch and the output branch together, and R2 carries half of R1's current, so
+VREF = VBE2 + (R2 / (2 R1)) VT ln 4 needs no third bipolar. Cascodes on the mirror and
+on MN1 hold the supply dependence down. The start-up senses the loop through a replica
+of MN2 over its own pnp unit and pulls vp and vpc low until the loop runs.
+
+## Results
+
+All figures come from `signoff run signoff/pucbandgap.toml` of 2026-12-25 on commit
+17b7245, simulated with ngspice on the schematic netlists. Nothing is extracted yet.
+The worst corner is the one where the figure is closest to its limit.
+
+| row | figure | worst at | limit | status | netlist |
+|---|---|---|---|---|---|
+| vref_untrimmed | 1.2018 V | tt | 1.10 to 1.30 V | met | schematic |
+| tempco | 22.35 ppm/C | ss_cold | 60 ppm/C | met | schematic |
+| tempco_mismatch | 29.17 ppm/C | tt, sample 17 of 30 | 100 ppm/C | met | schematic |
+| tempco_stretch | 22.35 ppm/C | ss_cold | 30 ppm/C (stretch) | met | schematic |
+| line_regulation | 1.17 mV/V | ff_hot, 27 C | 3 mV/V | met | schematic |
+| psr_1khz | 57.5 dB | ss_cold, 3.3 V | 40 dB | met | schematic |
+| supply_current | 3.99 uA | tt, 5 V, 27 C | 10 uA | met | schematic |
+| startup | 18.7 us | ss_cold, 125 C | 100 us | met | schematic |
+| model_agreement | none | | 2 mV | pending, no model yet | |
+| function_typical | 1.037 uA | tt | 0.9 to 1.1 uA | met | schematic |
+| function_corners | 0.729 uA | ss_cold | 0.6 to 1.7 uA | met | schematic |
+| loop_gain | 0.722 | ss_cold | 0.8 | met | schematic |
+| noise_10hz | 31.8 uV/rtHz | ss_cold | 10 uV/rtHz (stretch) | missed, pending | schematic |
+| startup_vpc_high (own) | 11.6 us | ss_cold, 125 C | 100 us | met | schematic |
+| supply_step (own) | 7.2 us | ss_cold, 125 C | 100 us | met | schematic |
+
+The trim search picks code 16 at tt, 17 at ss_cold and 15 at ff_hot. Everything that
+is not built or met yet is listed in `signoff/pending`, which CI prints: the model, the
+core layout and its extracted rows, the layout fault, the noise stretch figure and two
+start-up measurements.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd | supply | 3.0 to 5.5 V |
+| vss | ground | substrate and pnp collectors |
+| vref | output | 1.2 V, about 1.1 MOhm source impedance, for gate loads only |
+| iptat1, iptat2 | output | 1 uA PTAT currents at 27 C, sourced into 0 V to vdd - 0.8 V |
+| trim4 to trim0 | input | R2 trim code at 0 V or vdd; a 1 puts its segment in series |
+
+Code 16 is the untrimmed default. A higher code gives a larger R2, a higher VREF and a
+more positive temperature slope.
+
+## Running it
+
+You need the EDA tools of this machine on PATH (ngspice, xschem), the SKY130 kit under
+`$PDK_ROOT/sky130A`, Tcl with tcltest, GNU make, and `signoff`. `signoff` is the
+project's sign-off tool and is required: only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+From the project's root, the main job builds the netlists and prints the sign-off table:
+
+    make signoff
+
+and the tests of the trim search and the noise check run with:
+
+    make test
+
+`bash .ci/run` installs the missing system packages, runs both with an empty home
+folder and prints `signoff/pending`. While you work on one bench,
+`signoff sim signoff/pucbandgap.toml BENCH --corner tt` runs it alone.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| xschem/ | the leaf cells; pucbandgap_core.sch is written by pucbandgap_core.tcl |
+| spice/ | the hand-written top level |
+| benches/ | ngspice decks, one per bench |
+| scripts/ | the trim search and the noise check, in Tcl |
+| tests/ | tcltest tests, their cases and the planted faults |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design notes and the design review table |
