@@ -94,3 +94,37 @@ A dc temperature sweep at ff_hot and code 16 with and without the start-up's thr
 injector devices (ngspice on the schematic netlist, run by hand) gave VREF of
 1.1996385 V and 1.1996280 V at 125 C, a difference of 10.5 uV against the 0.5 mV
 budget.
+
+Start-up release point
+----------------------
+
+The injector releases when the sense replica sinks the pull-up's current. The replica
+(MSa and MSb, twice MN2, over its own pnp unit) carries f I1 when the loop runs at a
+fraction f of its current, so the release comes at f = I_pullup / I1. An operating point
+of the running circuit at each process corner, at -40, 27 and 125 C and at 3.0 and 5.5 V
+(ngspice on the schematic netlist, run by hand) gave the pull-up's current against I1:
+
+=======  ======  ======  ======
+supply   -40 C   27 C    125 C
+=======  ======  ======  ======
+3.0 V    15 %    9.4 %   6.0 %
+5.5 V    66 %    40 %    24 %
+=======  ======  ======  ======
+
+The three process corners agree within 3 points of each other. This misses the 20 to
+50 % asked for. The pull-up is a stack of twelve long PMOS with their gates at vss, so
+its current grows about fourfold from 3.0 to 5.5 V, and it falls with temperature
+while I1 rises. A pull-up that tracks I1 needs a bias that exists before the loop runs,
+which this cell does not have yet. The start-up still settles within 19 us at every
+corner, because the loop's gain above one at low current regrows it from 6 % quickly.
+The release point stays open in signoff/pending.
+
+Supply ramps of 1 us and 1 ms
+-----------------------------
+
+The startup deck was run by hand with its 10 us ramp replaced by 1 us and by 1 ms, at
+the three corners and at -40 and 125 C (ngspice on the schematic netlist). With 1 us the
+settle time from the start of the ramp is 6.1 to 12.0 us. With 1 ms it is 369 to
+778 us, which is the time the ramp takes to reach the supply at which VREF is within
+1 % of its final value (about 2.3 V at ss_cold and -40 C). In every run I1 and VREF
+were in range at the end.

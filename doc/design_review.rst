@@ -29,8 +29,9 @@ row of signoff/pending.
      - fatal
      - The sense is a replica of MN2 (MSa, MSb) over its own pnp unit against a weak
        pull-up.
-     - startup at every corner at -40 and 125 C. The release point and the 1 us and
-       1 ms ramps are not measured yet (pending: startup-release, startup-ramps).
+     - startup at every corner at -40 and 125 C; the 1 us and 1 ms ramps run once by
+       hand (design notes). The release point misses the 20 to 50 % band (pending:
+       startup-release).
    * - R3
      - The startup bench passes a dead loop whose VREF sits still.
      - serious

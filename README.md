@@ -54,8 +54,8 @@ The worst corner is the one where the figure is closest to its limit.
 
 The trim search picks code 16 at tt, 17 at ss_cold and 15 at ff_hot. Everything that
 is not built or met yet is listed in `signoff/pending`, which CI prints: the model, the
-core layout and its extracted rows, the layout fault, the noise stretch figure and two
-start-up measurements.
+core layout and its extracted rows, the layout fault, the noise stretch figure and the
+start-up release point.
 
 ## Ports
 
