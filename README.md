@@ -5,21 +5,21 @@ SKY130 power-management chip. It runs from 3.0 to 5.5 V over -40 to 125 C and is
 from the kit's 5 V MOS devices, pnp_05v5 bipolars and res_high_po resistors.
 
 ```
-               vdd
-                |
-   +------------+--------------------------------------------+
-   |  pucbandgap_bias        pucbandgap_core                  |
-   |  vpc, vnc  ---------->  PMOS mirror MP1 MP2 MP3 MPB1 MPB2|---> iptat1
-   |                          with cascodes on vpc            |---> iptat2
-   |  pucbandgap_startup      NMOS pair MN1 (MN1C on vnc) MN2 |
-   |  sense replica of MN2 -> R1, Q1 (4 units), Q2 (1 unit)   |
-   |  injectors on vp, vpc    MP3 -> VREF -> R2 -> node B     |---> vref
-   |                          R2 trim segments, NMOS bypass   |
-   |  pucbandgap_trim         ^                               |
-   |  five inverters ---------+ b4..b0                        |
-   +-----^------------------------------------------------------+
-         |
-   trim4..trim0                 vss
+                           vdd
+                            |
+  +-------------------------+---------------------------------+
+  |  pucbandgap_bias         pucbandgap_core                  |
+  |  vpc, vnc  -----------> PMOS mirror MP1 MP2 MP3 MPB1 MPB2 |--> iptat1
+  |                         with cascodes on vpc              |--> iptat2
+  |  pucbandgap_startup     NMOS pair MN1 (MN1C on vnc), MN2  |
+  |  sense replica of MN2   R1, Q1 (4 units), Q2 (1 unit)     |
+  |  injectors on vp, vpc   MP3 -> vref -> R2 -> node B       |--> vref
+  |                         R2 trim segments, NMOS bypass     |
+  |  pucbandgap_trim                 ^                        |
+  |  five inverters -----------------+ b4..b0                 |
+  +--------^--------------------------------------------------+
+           |                        |
+     trim4..trim0                  vss
 ```
 
 The core is a self-biased current-mirror bandgap with one pnp pair. Q2 carries the
