@@ -23,11 +23,8 @@ xload1 load1 load1 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4
 vsense2 iptat2 load2 0
 xload2 load2 load2 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4
 
-* Start near the running state, because the noise analysis solves its own operating
-* point and fails to converge from scratch. The loop check below still applies.
-.nodeset v(xdut.vp)={vdd-1.24} v(xdut.vpc)={vdd-1.76} v(xdut.vn)=1.69 v(xdut.vnc)=2.21 v(vref)=1.23
-.nodeset v(xdut.xcore.na)=0.68 v(xdut.xcore.nb)=0.68 v(xdut.xcore.e1)=0.64 v(xdut.xcore.a1)=0.96
-.nodeset v(xdut.xbias.ng)=0.96 v(xdut.xstartup.s)=0.63 v(xdut.xstartup.ns)=0.63
+* start near the running state, as the noise analysis solves its own operating point
+.include $ROOT/benches/running_state.inc
 
 .save v(vref) i(vsense1)
 

@@ -76,7 +76,9 @@ W/L = 0.84/0.5 um nfet_g5v0d10v5 at zero drain voltage negative thermal noise fr
 gate voltage of about 3 V, while L = 2 um and longer stay positive up to 5.5 V. The
 inverters' NMOS were lengthened to L = 4 um. The noise check then passes at all three
 corners, and a code-16 run at tt, with four bypass switches on, shows no negative term
-either (29.97 uV/rtHz against 31.70 uV/rtHz at code 31).
+either (29.97 uV/rtHz against 31.70 uV/rtHz at code 31). At ss_cold the off follower MI3
+leaves a channel term of -1.5e-83 V^2/Hz. The check counts and prints a negative term
+smaller than 1e-12 of the total power as rounding, and fails on any larger one.
 
 Slow trim search
 ----------------

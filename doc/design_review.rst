@@ -3,7 +3,8 @@ Design review
 
 This table follows each finding of the plan's review through to the bench, row, run or
 fault that covers it in this project. A finding whose cover is not built yet is also a
-row of signoff/pending.
+row of signoff/pending. The figures quoted come from the schematic runs that the design
+notes describe.
 
 .. list-table::
    :header-rows: 1

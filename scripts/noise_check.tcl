@@ -150,7 +150,6 @@ if {[llength $argv] == 1} {
     exit 1
 }
 if {[catch {check_noise [read_raw $path]} result]} {
-    puts stderr "noise check failed: $result"
     puts "noise check failed: $result"
     exit 1
 }

@@ -22,7 +22,7 @@ proc simulate {root} {
     # Write the deck
     set channel [open $deck w]
     puts -nonewline $channel [tempco::deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
-        [file join $root spice pucbandgap.spice] $data]
+        [file join $root spice pucbandgap.spice] [file join $root benches running_state.inc] $data]
     close $channel
 
     # Remove the last output, because the deck appends to it
@@ -53,12 +53,11 @@ if {[llength $argv] > 1} {
     fail "usage: tclsh scripts/tempco.tcl ?search_output?"
 }
 if {[catch {
+    set expected {}
     if {[llength $argv] == 1} {
         set data [lindex $argv 0]
-        set expected {}
     } else {
         set data [simulate $root]
-        set expected {}
         for {set code 0} {$code < $tempco::codes} {incr code} {
             lappend expected $code
         }

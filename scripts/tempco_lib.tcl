@@ -10,8 +10,19 @@ namespace eval tempco {
     variable i1_min 0.5e-6
 }
 
+# Read a whole file
+proc tempco::read_text {path what} {
+    if {![file exists $path]} {
+        error "no $what at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Write the trim search deck
-proc tempco::deck {header netlist top data} {
+proc tempco::deck {header netlist top guesses data} {
     variable codes
     variable tmin
     variable tmax
@@ -45,13 +56,9 @@ proc tempco::deck {header netlist top data} {
         "vsense2 iptat2 load2 0" \
         "xload2 load2 load2 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4" \
         "" \
-        "* Starting guesses near the running state, taken from the operating point at tt and 27 C." \
-        "* A dc temp sweep solves each temperature from scratch; without these guesses every point" \
-        "* needs gmin stepping and the 32-code run takes minutes. They fix no node: the I1 check" \
-        "* below still marks any point where the loop is off." \
-        ".nodeset v(xdut.vp)={vdd-1.24} v(xdut.vpc)={vdd-1.76} v(xdut.vn)=1.69 v(xdut.vnc)=2.21 v(vref)=1.2" \
-        ".nodeset v(xdut.xcore.na)=0.68 v(xdut.xcore.nb)=0.68 v(xdut.xcore.e1)=0.64 v(xdut.xcore.a1)=0.96" \
-        ".nodeset v(xdut.xbias.ng)=0.96 v(xdut.xstartup.s)=0.63 v(xdut.xstartup.ns)=0.63" \
+        "* A dc temp sweep solves each temperature from scratch, so without these guesses" \
+        "* every point needs gmin stepping and the 32-code run takes minutes." \
+        ".include \"$guesses\"" \
         "" \
         ".option savecurrents=0" \
         ".save v(vref) i(vsense1)" \
@@ -64,12 +71,8 @@ proc tempco::deck {header netlist top data} {
     # The sweep grid skips 27 C, so each code gets a second one-point sweep there.
     for {set code 0} {$code < $codes} {incr code} {
         lappend lines "" "* code $code"
-        set settings {}
         foreach bit {4 3 2 1 0} {
-            lappend settings "bit$bit=[expr {($code >> $bit) & 1}]"
-        }
-        foreach setting $settings {
-            lappend lines "alterparam $setting"
+            lappend lines "alterparam bit$bit=[expr {($code >> $bit) & 1}]"
         }
         lappend lines "reset"
         foreach sweep [list "$tmin $tmax $tstep" "$troom $troom 1"] {
@@ -85,13 +88,7 @@ proc tempco::deck {header netlist top data} {
 # Read the search output
 # Each row holds temperature, code, VREF and the I1 sense current.
 proc tempco::read_run {path} {
-    if {![file exists $path]} {
-        error "no ngspice output at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
+    set text [tempco::read_text $path "ngspice output"]
     set run [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -223,13 +220,7 @@ proc tempco::best {results} {
 
 # Find ngspice errors in its log
 proc tempco::log_errors {path} {
-    if {![file exists $path]} {
-        error "no ngspice log at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
+    set text [tempco::read_text $path "ngspice log"]
     set pattern {^\s*(error|fatal)\M(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|no such command|no such vector|is not a valid .* line, ignored|^undefined parameter|unable to open input file|^too (few|many) parameters for subcircuit}
     set found {}
     foreach line [split $text \n] {

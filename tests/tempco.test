@@ -107,7 +107,7 @@ test damaged-codes {a search run that lacks a code fails} -body {
 
 # Deck
 test deck-codes {the deck sets all 32 codes, each swept over temperature and at 27 C} -body {
-    set deck [tempco::deck header.spice cells.spice top.spice out.dat]
+    set deck [tempco::deck header.spice cells.spice top.spice guesses.inc out.dat]
     list [regexp -all {\nreset} $deck] [regexp -all {\ndc temp -40.0 125.0 5.0} $deck] \
         [regexp -all {\ndc temp 27.0 27.0 1} $deck] [string match "*alterparam bit4=1\nalterparam bit3=1\nalterparam bit2=1\nalterparam bit1=1\nalterparam bit0=1\nreset*" $deck]
 } -result {32 32 32 1}
