@@ -51,10 +51,11 @@ proc pnp {name x y e b} {
     label [expr {$x + 20}] [expr {$y + 30}] vss
 }
 
-proc wire_load {name x y net value} {
-    emit "C {devices/capa.sym} $x $y 0 0 {name=$name m=1 value=$value footprint=1206 device=\"estimated wire load\"}"
-    label $x [expr {$y - 30}] $net
-    label $x [expr {$y + 30}] vss
+# place one MIM unit, top plate first
+proc mim {name x y top bottom w l} {
+    emit "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=$name model=cap_mim_m3_1 W=$w L=$l MF=1 spiceprefix=X}"
+    label $x [expr {$y - 30}] $top
+    label $x [expr {$y + 30}] $bottom
 }
 
 # header
@@ -75,11 +76,14 @@ foreach port {vdd vss vp vpc vn vng vnc vref iptat1 iptat2 b4 b3 b2 b1 b0} {
 }
 
 # PMOS mirror units on vp, one row, each under its cascode on vpc
-set unit_w 3
-set unit_l 6
+# The mirror's ratio error sets most of VREF's spread and, in strong inversion,
+# falls only with L, so the units sit at L = 20 um, where the kit's bins end.
+# W stays narrow to keep the capacitance on vp, and the loop's peaking near 1 MHz, low.
+set unit_w 5
+set unit_l 20
 set x 0
 foreach {name drain reason} {
-    MP1a p1 {MP1 unit, gm/ID near 8 for ratio accuracy}
+    MP1a p1 {MP1 unit, gm/ID near 5.4, 1.2 mV sigma Vt}
     MP1b p1 {MP1 unit}
     MP2 p2 {one unit, I2 = I1 / 2}
     MP3 p3 {one unit, I3 = I1 / 2 into R2}
@@ -105,13 +109,24 @@ foreach {name source drain w reason} {
     incr x 400
 }
 
+# row-end dummies of the mirror and cascode rows, every terminal on vdd
+mos p DMPa 0 -300 vdd vdd vdd vdd $unit_w $unit_l {mirror row end}
+mos p DMPb 400 -300 vdd vdd vdd vdd $unit_w $unit_l {mirror row end}
+mos p DMPCa 800 -300 vdd vdd vdd vdd 12 10 {cascode row end}
+mos p DMPCb 1200 -300 vdd vdd vdd vdd 12 10 {cascode row end}
+
 # MN1 cascode on vnc, keeps MN1's drain fixed against vdd
 mos n MN1C 0 500 vp vnc a1 vss 20 20 {long against impact ionisation at 5.5 V, small gate so vnc charges fast at start-up}
 
 # NMOS pair in weak inversion, MN1 two units against MN2 one
-mos n MN1a 400 700 a1 vng na vss 20 3 {pair unit, gm/ID near 20}
-mos n MN1b 800 700 a1 vng na vss 20 3 {pair unit}
-mos n MN2 1200 700 vn vn nb vss 20 3 {pair unit, diode on the Q2 side}
+# MSa and MSb in pucbandgap_startup are copies of this unit, so resize them together.
+mos n MN1a 400 700 a1 vng na vss 60 7.5 {pair unit, gm/ID near 20, 0.39 mV sigma Vt}
+mos n MN1b 800 700 a1 vng na vss 60 7.5 {pair unit}
+mos n MN2 1200 700 vn vn nb vss 60 7.5 {pair unit, diode on the Q2 side}
+
+# row-end dummies of the pair, every terminal on vss
+mos n DMNa 1600 700 vss vss vss vss 60 7.5 {pair row end}
+mos n DMNb 2000 700 vss vss vss vss 60 7.5 {pair row end}
 
 # R1, two units from node A to the Q1 emitters
 unit R1a 0 900 na r1m
@@ -159,7 +174,7 @@ foreach {seg from to kind count gate} {
         unit RT${seg}_$k $x $y $p $m
         incr x 200
     }
-    mos n MT$seg $x $y $from $gate $to vss 17 1 {W/L 17, on-resistance under LSB / 10 at ss_cold}
+    mos n MT$seg $x $y $from $gate $to vss 8.5 0.5 {W/L 17 for LSB / 10 at ss_cold, shortest L for least gate charge on supply edges}
     incr x 400
 }
 
@@ -167,13 +182,14 @@ foreach {seg from to kind count gate} {
 unit RDa 0 1900 vss vss
 unit RDb 200 1900 vss vss
 
-# estimated wire loads on the long nets
-wire_load CWvp 600 2100 vp 40f
-wire_load CWvpc 800 2100 vpc 30f
-wire_load CWvn 1000 2100 vn 20f
-wire_load CWvref 1200 2100 vref 60f
-wire_load CWnb 1400 2100 nb 40f
-note 600 2180 {estimated wire loads, removed when the core is extracted}
+# vref filter across R2, 6.7 pF over the resistor array
+for {set i 1} {$i <= 4} {incr i} {
+    mim CF$i [expr {($i - 1) * 200}] 2300 vref nb 29 29
+}
+note 0 2380 {across R2, not to vss, where it would take Q2's current and stall start-up}
+
+# vp follows a supply edge through its gate capacitance to vdd
+mos p MCP 0 2500 vdd vp vdd vdd 100 10 {about 3 pF, so vp follows a supply edge}
 
 set file [open $out w]
 puts $file [join $lines \n]

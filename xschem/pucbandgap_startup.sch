@@ -73,13 +73,13 @@ C {devices/lab_pin.sym} 20 1230 0 0 {name=l46 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {Six stacked devices left the injector on above 4 V, so the stack is twelve long.} 60 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 500 0 0 {name=MSa W=20 L=3 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 500 0 0 {name=MSa W=60 L=7.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 470 0 0 {name=l49 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 420 530 0 0 {name=l50 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l51 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {replica of MN2, trips near the running vn at every corner} 460 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 500 0 0 {name=MSb W=20 L=3 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 500 0 0 {name=MSb W=60 L=7.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 470 0 0 {name=l53 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 820 530 0 0 {name=l54 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l55 sig_type=std_logic lab=vn}
