@@ -22,14 +22,8 @@ xload1 load1 load1 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4
 vsense2 iptat2 load2 0
 xload2 load2 load2 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4
 
-.option savecurrents=0
-.save v(vref) v(vdd) i(vsense1) i(vsense2) v(xdut.xcore.p3) v(xdut.xcore.vref) v(xdut.xcore.pb1)
-.save @m.xdut.xcore.xmp3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmp3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-.save @m.xdut.xcore.xmpb1a.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmpb1a.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-.save @m.xdut.xcore.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-.save @m.xdut.xcore.xmp2c.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmp2c.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-.save @m.xdut.xcore.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcore.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-.save @m.xdut.xcore.xmn1c.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcore.xmn1c.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+.save v(vref) v(vdd) i(vsense1) i(vsense2) v(xdut.vp) v(xdut.vpc) v(xdut.vn) v(xdut.vnc)
+.save v(xdut.xcore.p2) v(xdut.xcore.p3) v(xdut.xcore.pb1) v(xdut.xcore.a1) v(xdut.xcore.na)
 
 .control
 set num_threads=1
@@ -50,18 +44,19 @@ let ua2 = i2 * 1e6
 echo "iptat_ua = $&ua1"
 echo "iptat_ua = $&ua2"
 
-* print headroom of the mirror and loop devices
-meas tran mp3_vds avg @m.xdut.xcore.xmp3.msky130_fd_pr__pfet_g5v0d10v5[vds] from=130u to=150u
-meas tran mp3_vdsat avg @m.xdut.xcore.xmp3.msky130_fd_pr__pfet_g5v0d10v5[vdsat] from=130u to=150u
-meas tran mpb1a_vds avg @m.xdut.xcore.xmpb1a.msky130_fd_pr__pfet_g5v0d10v5[vds] from=130u to=150u
-meas tran mpb1a_vdsat avg @m.xdut.xcore.xmpb1a.msky130_fd_pr__pfet_g5v0d10v5[vdsat] from=130u to=150u
-meas tran mp2_vds avg @m.xdut.xcore.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vds] from=130u to=150u
-meas tran mp2_vdsat avg @m.xdut.xcore.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] from=130u to=150u
-meas tran mp2c_vds avg @m.xdut.xcore.xmp2c.msky130_fd_pr__pfet_g5v0d10v5[vds] from=130u to=150u
-meas tran mp2c_vdsat avg @m.xdut.xcore.xmp2c.msky130_fd_pr__pfet_g5v0d10v5[vdsat] from=130u to=150u
-meas tran mn1a_vds avg @m.xdut.xcore.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[vds] from=130u to=150u
-meas tran mn1a_vdsat avg @m.xdut.xcore.xmn1a.msky130_fd_pr__nfet_g5v0d10v5[vdsat] from=130u to=150u
-meas tran mn1c_vds avg @m.xdut.xcore.xmn1c.msky130_fd_pr__nfet_g5v0d10v5[vds] from=130u to=150u
-meas tran mn1c_vdsat avg @m.xdut.xcore.xmn1c.msky130_fd_pr__nfet_g5v0d10v5[vdsat] from=130u to=150u
+* Print the headroom from net voltages, because the extracted core has no device probes.
+* Saturation voltages are compared in a schematic run.
+let mp3_vsd = v(vdd) - v(xdut.xcore.p3)
+let mpb1_vsd = v(vdd) - v(xdut.xcore.pb1)
+let mp2_vsd = v(vdd) - v(xdut.xcore.p2)
+let mp2c_vsd = v(xdut.xcore.p2) - v(xdut.vn)
+let mn1_vds = v(xdut.xcore.a1) - v(xdut.xcore.na)
+let mn1c_vds = v(xdut.vp) - v(xdut.xcore.a1)
+meas tran mp3_vsd avg mp3_vsd from=130u to=150u
+meas tran mpb1_vsd avg mpb1_vsd from=130u to=150u
+meas tran mp2_vsd avg mp2_vsd from=130u to=150u
+meas tran mp2c_vsd avg mp2c_vsd from=130u to=150u
+meas tran mn1_vds avg mn1_vds from=130u to=150u
+meas tran mn1c_vds avg mn1c_vds from=130u to=150u
 .endc
 .end

@@ -11,12 +11,13 @@ rtrim2 0 trim2 10k
 rtrim1 0 trim1 10k
 rtrim0 0 trim0 10k
 
-* the top level with the loop opened at MN1's gate, where the load is a gate
+* the top level with injection sources between vn and MN1's gate (vng)
 xcore vdd 0 vp vpc vn vng vnc vref iptat1 iptat2 b4 b3 b2 b1 b0 pucbandgap_core
 xbias vdd 0 vp vpc vnc pucbandgap_bias
 xstartup vdd 0 vn vp vpc vnc pucbandgap_startup
 xtrim vdd 0 trim4 trim3 trim2 trim1 trim0 b4 b3 b2 b1 b0 pucbandgap_trim
 vprobe vng vn dc 0 ac 1
+iprobe 0 vn dc 0 ac 0
 
 * next-stage loads
 xgate 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2
@@ -26,7 +27,7 @@ xload1 load1 load1 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4
 vsense2 iptat2 load2 0
 xload2 load2 load2 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4
 
-.save v(vn) v(vng) i(vsense1)
+.save v(vn) v(vng) i(vsense1) i(vprobe)
 
 .control
 set num_threads=1
@@ -40,12 +41,20 @@ if current > 0.5e-6
   set running = 1
 end
 
-* sweep the return ratio, positive feedback below one
+* Inject a voltage, then a current, at the same point and combine them (Middlebrook),
+* because MN1's gate loads vn at high frequency and a voltage injection alone reads high.
 ac dec 10 1 100meg
-let ratio = mag(v(vn) / v(vng))
+let voltage_ratio = v(vn) / v(vng)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 10 1 100meg
+let current_ratio = (-i(vprobe) - 1) / (-i(vprobe))
+let impedance_ratio = (ac1.voltage_ratio - 1) / (current_ratio - 1)
+let ratio = mag((ac1.voltage_ratio + impedance_ratio) / (1 + impedance_ratio))
 let peak = vecmax(ratio)
 let ratio_dc = ratio[0]
-echo "loop gain $&ratio_dc at 1 Hz"
+let voltage_peak = vecmax(mag(ac1.voltage_ratio))
+echo "loop gain $&ratio_dc at 1 Hz, voltage injection alone peaks at $&voltage_peak"
 if $running = 1
   echo "gain_max = $&peak"
 else

@@ -10,12 +10,12 @@ C {devices/iopin.sym} 80 -100 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 160 -100 0 0 {name=p3 lab=vp}
 C {devices/iopin.sym} 240 -100 0 0 {name=p4 lab=vpc}
 C {devices/iopin.sym} 320 -100 0 0 {name=p5 lab=vnc}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 100 0 0 {name=MPS W=3 L=6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 100 0 0 {name=MPS W=5 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l2 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l3 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {mirror unit, 0.5 uA feed} 60 80 0 0 0.2 0.2 {}
+T {half a stacked unit, so about 1 uA, which places vpc} 60 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MPSC W=6 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l5 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l6 sig_type=std_logic lab=ng}
@@ -33,19 +33,19 @@ C {devices/lab_pin.sym} 420 470 0 0 {name=l13 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 420 530 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l15 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {sinks 0.5 uA from the vpc diode} 460 480 0 0 0.2 0.2 {}
+T {sinks the feed current from the vpc diode} 460 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 100 0 0 {name=MPD W=0.5 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l18 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l19 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {W/L a tenth of the unit's, so vpc sits a VDSsat+ below vp} 460 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 100 0 0 {name=MPN W=3 L=6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {weak diode, places vpc for the stacked mirror's headroom at ss_cold} 460 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 100 0 0 {name=MPN W=5 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l22 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l23 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {mirror unit, 0.5 uA into the vnc stack} 860 80 0 0 0.2 0.2 {}
+T {half a stacked unit, about 1 uA into the vnc stack} 860 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 300 0 0 {name=MPNC W=6 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l25 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l26 sig_type=std_logic lab=vnc}

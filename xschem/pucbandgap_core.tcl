@@ -77,13 +77,13 @@ foreach port {vdd vss vp vpc vn vng vnc vref iptat1 iptat2 b4 b3 b2 b1 b0} {
 
 # PMOS mirror units on vp, one row, each under its cascode on vpc
 # The mirror's ratio error sets most of VREF's spread and, in strong inversion,
-# falls only with L, so the units sit at L = 20 um, where the kit's bins end.
-# W stays narrow to keep the capacitance on vp, and the loop's peaking near 1 MHz, low.
+# falls only with L. The kit's bins end at L = 20 um, so each unit is two such
+# devices in series (MP1aS over MP1a and so on), which halves the error again.
 set unit_w 5
 set unit_l 20
 set x 0
 foreach {name drain reason} {
-    MP1a p1 {MP1 unit, gm/ID near 5.4, 1.2 mV sigma Vt}
+    MP1a p1 {MP1 unit, 0.85 mV sigma Vt per device}
     MP1b p1 {MP1 unit}
     MP2 p2 {one unit, I2 = I1 / 2}
     MP3 p3 {one unit, I3 = I1 / 2 into R2}
@@ -92,7 +92,9 @@ foreach {name drain reason} {
     MPB2a pb2 {iptat2 unit}
     MPB2b pb2 {iptat2 unit}
 } {
-    mos p $name $x 100 $drain vp vdd vdd $unit_w $unit_l $reason
+    set middle [string tolower $name]_s
+    mos p ${name}S $x -500 $middle vp vdd vdd $unit_w $unit_l {source half of the unit}
+    mos p $name $x 100 $drain vp $middle vdd $unit_w $unit_l $reason
     incr x 400
 }
 
@@ -110,10 +112,11 @@ foreach {name source drain w reason} {
 }
 
 # row-end dummies of the mirror and cascode rows, every terminal on vdd
-mos p DMPa 0 -300 vdd vdd vdd vdd $unit_w $unit_l {mirror row end}
-mos p DMPb 400 -300 vdd vdd vdd vdd $unit_w $unit_l {mirror row end}
-mos p DMPCa 800 -300 vdd vdd vdd vdd 12 10 {cascode row end}
-mos p DMPCb 1200 -300 vdd vdd vdd vdd 12 10 {cascode row end}
+foreach name {DMPa DMPaS DMPb DMPbS} x {0 400 800 1200} {
+    mos p $name $x -300 vdd vdd vdd vdd $unit_w $unit_l {mirror row end}
+}
+mos p DMPCa 1600 -300 vdd vdd vdd vdd 12 10 {cascode row end}
+mos p DMPCb 2000 -300 vdd vdd vdd vdd 12 10 {cascode row end}
 
 # MN1 cascode on vnc, keeps MN1's drain fixed against vdd
 mos n MN1C 0 500 vp vnc a1 vss 20 20 {long against impact ionisation at 5.5 V, small gate so vnc charges fast at start-up}
