@@ -3,8 +3,9 @@
 CELLS := pucbandgap_core pucbandgap_bias pucbandgap_startup pucbandgap_trim
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists layout test signoff clean
 
 all: netlists
 
@@ -20,6 +21,11 @@ build/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# draw the core with Magic; the script writes build/layout/pucbandgap_core.gds
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pucbandgap_core.tcl
+	@test -s build/layout/pucbandgap_core.gds || { echo "magic wrote no core layout"; exit 1; }
 
 test:
 	tclsh tests/all.tcl

@@ -4,7 +4,8 @@ Design notes
 These notes keep each design failure met while building the circuit, with its cause
 and fix. All figures come from ngspice on the schematic netlists through
 ``signoff sim signoff/pucbandgap.toml BENCH --corner CORNER``, unless a note says
-otherwise.
+otherwise. Notes that quote runs on a modified copy of a netlist say so; those runs
+were made by hand in a scratch folder and are not part of CI.
 
 Plain loop against the cascoded loop
 ------------------------------------
@@ -130,3 +131,131 @@ settle time from the start of the ramp is 6.1 to 12.0 us. With 1 ms it is 369 to
 778 us, which is the time the ramp takes to reach the supply at which VREF is within
 1 % of its final value (about 2.3 V at ss_cold and -40 C). In every run I1 and VREF
 were in range at the end.
+
+Supply edges
+------------
+
+The supply_step bench now ramps to 3.0 V, rises to 5.5 V in 1 us at 100 us and falls
+back to 3.0 V in 1 us at 250 us, and prints the largest excursion of VREF from its
+settled value after each edge (``edge_mv``, own row supply_edge, at most 30 mV). On the
+first circuit both edges moved VREF by 166 to 282 mV at every corner and at -40 and
+125 C.
+
+Three causes were found by rerunning the deck with inner nodes saved and with nodes
+held stiff by large ideal capacitors (scratch copies of the deck):
+
+* The four bypass switches that are on at code 16 (W/L = 17/1 um) have their gates at
+  vdd. Their channel charge, about 0.2 pF, is driven into the node-B end of R2 by a
+  supply edge. At code 31, where every switch gate sits at 0 V, the fall moved VREF by
+  7 mV against 50 mV at code 16. The switches were redrawn at W/L = 8.5/0.5 um, the same
+  on-resistance with a quarter of the gate area.
+* VREF had no filter. With the small switches and no filter, the fall still moved VREF
+  by 77 mV at tt. A filter of four cap_mim_m3_1 units of 29 x 29 um (6.7 pF) across R2,
+  from vref to node B, brought it to 17 mV.
+* vp lags a fall, because its capacitance to vss must be discharged by MP1's
+  transconductance, and the current deficit is integrated on the filter. A PMOS
+  capacitor MCP (W/L = 100/10 um, about 3 pF) from vp to vdd holds vp to vdd through
+  the edge. A capacitor from vpc to vdd made no difference (tried up to 100/10 um), so
+  none was added. The estimated wire loads of the core, which tied vp and vpc to vss,
+  are gone now that the core is extracted.
+
+The filter size was chosen from these runs of the final circuit (modified copies of
+the netlist; supply_step at ss_cold and, except for no filter, ff_hot; startup at
+ss_cold; four units at all three corners):
+
+=============  ===============  ===================
+filter         edge_mv worst    startup worst
+=============  ===============  ===================
+none           43.0 mV          not run
+1 unit         32.7 mV          not run
+2 units        26.3 mV          54.4 us
+4 units        20.0 mV          61.2 us
+8 units        not run          65.1 us
+12 units       not run          113.7 us
+=============  ===============  ===================
+
+Four units leave margin on both rows. Against the first circuit the filter costs
+start-up time (worst 18.7 us before, 61.2 us now, at ss_cold and 125 C) and gains
+supply rejection above the loop's bandwidth: PSR at 100 kHz and 3.3 V rose from 20.4
+to 21.4 dB to 46.4 to 51.2 dB over the three corners (an ac sweep of the psr deck from
+1 kHz to 10 MHz, by hand), while the 1 kHz figure stayed near 60 dB. The lowest PSR of
+the sweep is now 29.4 dB at 10 MHz.
+
+Filter to vss
+-------------
+
+The plan put the filter across R2, because a filter to vss takes Q2's current while
+vref is low. On the final circuit (modified copies of the netlist, ss_cold), four units
+to vss started in 31.5 to 53.8 us and moved VREF by at most 18.0 mV on the supply edges,
+no worse than across R2. Six units (10 pF) to vss needed 81.1 us at 125 C against
+48.6 us across R2, which is the slowing that the plan foresaw. The filter stays across
+R2, where the start-up keeps its margin as the filter grows.
+
+Mismatch of VREF
+----------------
+
+Over 30 fixed-seed samples at tt, untrimmed VREF of the first circuit had a sigma of
+38.2 mV (1.108 to 1.288 V). The groups were separated by switching off the mismatch of
+all devices but one group (``mult = 1e12`` on an instance silences its mismatch term in
+the kit's models, and with every device silenced the spread was zero), and checked
+against the sensitivities of VREF to each device's threshold, which gave 37.3 mV in
+total:
+
+=====================================  ==============  ========
+group                                  sigma of VREF   share
+=====================================  ==============  ========
+PMOS mirror MP1, MP2, MP3              37.3 mV         83.6 %
+NMOS pair MN1, MN2                     16.4 mV         16.1 %
+resistors, R1 against R2               1.9 mV          0.2 %
+pnp Q1, Q2                             1.0 mV          0.06 %
+cascodes, bias, start-up, trim         0.4 mV          0.01 %
+=====================================  ==============  ========
+
+The mirror's ratio error in strong inversion falls only with L (gm/ID times sigma Vt
+goes as 1/L at a given current), and the kit's pfet bins end at L = 20 um. The mirror
+units went from 3/6 um to 5/20 um, which gave a sigma of 11.6 mV, and then to two
+5/20 um devices in series each, which halves the mirror's share again. The pair went
+from 20/3 um to 60/7.5 um (sigma Vt 0.39 mV, gm/ID still near 20), and the start-up's
+replica MSa, MSb with it. The row vref_spread now reads 10.3 mV at tt (at most 15 mV).
+
+With the stacked mirror, the split of headroom between the mirror and its cascodes
+moved with the bias feed MPS and MPN. At 3/6 um they fed about four unit currents into
+the vpc diode, and MP2C and MN1C kept only 0.20 and 0.12 V at ss_cold. As stacks like
+the mirror's they fed one, and the mirror kept only 0.28 V. As single 5/20 um devices
+they feed about two, and every device keeps at least 0.17 V above its saturation
+voltage at ss_cold. A schematic run with device probes (function bench, by hand) gave:
+
+======  ===================  ===================
+device  tt: VDS, VDSsat      ss_cold: VDS, VDSsat
+======  ===================  ===================
+MP3     0.593 V, 0.310 V     0.411 V, 0.223 V
+MP2C    0.901 V, 0.215 V     0.556 V, 0.154 V
+MN1     0.496 V, 0.056 V     0.374 V, 0.042 V
+MN1C    0.591 V, 0.143 V     0.276 V, 0.100 V
+======  ===================  ===================
+
+MP3 here is the drain-side device of its stack. The source-side device MP3S works in
+its linear region (0.09 V at ss_cold), as the upper part of one long channel should.
+
+The CI benches print these voltages from net voltages, because the extracted core has
+no device probes. Their mp3_vsd is that of the whole stack.
+
+Loop gain by voltage injection
+------------------------------
+
+With the larger pair, the loop bench read a peak of 0.95 at ss_cold near 3 MHz, over
+the 0.8 limit, while its value at 1 Hz was 0.65. The bench injected a voltage in
+series between vn and MN1's gate and took v(vn) / v(vng). That ratio is the loop gain
+only while MN1's gate impedance is far above vn's, and at 3 MHz the 2.7 pF of MN1's
+gates is about 20 kOhm against several MOhm at vn. Loading vn with copies of MN1's
+gates in a scratch copy of the deck removed the peak (0.646 at every frequency). The
+bench now injects a voltage and then a current at the same point and combines them
+(Middlebrook's double injection), which gives 0.643 to 0.646 at the three corners and
+agrees with the loaded copy. It still prints the voltage-injection peak in its log.
+
+Noise at 10 Hz
+--------------
+
+With the larger pair and mirror the noise bench reads 25.8 to 28.1 uV/rtHz at code 31
+(31.8 before). Flicker noise of Q2 and the Q1 units gives 97 % of the power at
+ss_cold, so the stretch figure stays open.
