@@ -30,8 +30,11 @@ layout:
 test:
 	tclsh tests/all.tcl
 
-signoff: netlists
-	signoff run signoff/pucbandgap.toml
+CONFIGS := signoff/pucbandgap.toml signoff/pucbandgap_core.toml
+
+# sign off the whole circuit, then the drawn core alone; run both before failing
+signoff: netlists layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -154,8 +154,13 @@ held stiff by large ideal capacitors (scratch copies of the deck):
   from vref to node B, brought it to 17 mV.
 * vp lags a fall, because its capacitance to vss must be discharged by MP1's
   transconductance, and the current deficit is integrated on the filter. A PMOS
-  capacitor MCP (W/L = 100/10 um, about 3 pF) from vp to vdd holds vp to vdd through
-  the edge. A capacitor from vpc to vdd made no difference (tried up to 100/10 um), so
+  capacitor MCP from vp to vdd holds vp to vdd through the edge. At W/L = 100/10 um
+  (about 3 pF) the worst edge read 20.0 mV on the schematic but 27.5 mV on the
+  extracted core (ff_hot, 125 C), where vref has 7.9 fF and vn 3.1 fF of wiring to vdd.
+  Copies of the extracted deck (by hand) gave 24.0 mV with MCP doubled, 23.0 mV with
+  six filter units and 20.3 mV with both; the worst start-up rose from 62.4 to 71.9 us
+  with MCP doubled. Six filter units do not fit over the passive block, so MCP is now
+  200/10 um (about 6 pF). A capacitor from vpc to vdd made no difference (tried up to 100/10 um), so
   none was added. The estimated wire loads of the core, which tied vp and vpc to vss,
   are gone now that the core is extracted.
 
@@ -190,6 +195,18 @@ to vss started in 31.5 to 53.8 us and moved VREF by at most 18.0 mV on the suppl
 no worse than across R2. Six units (10 pF) to vss needed 81.1 us at 125 C against
 48.6 us across R2, which is the slowing that the plan foresaw. The filter stays across
 R2, where the start-up keeps its margin as the filter grows.
+
+The smallest and the largest filter that the rows allow (two and eight units across
+R2) were also run through both start-up benches at ss_cold:
+
+==============  ==================  ==================
+filter          startup             startup_vpc_high
+==============  ==================  ==================
+2 units         49.6 us, 54.4 us    42.0 us, 47.1 us
+8 units         65.1 us, 64.3 us    57.5 us, 56.9 us
+==============  ==================  ==================
+
+Each cell gives -40 C, then 125 C.
 
 Mismatch of VREF
 ----------------
@@ -259,3 +276,41 @@ Noise at 10 Hz
 With the larger pair and mirror the noise bench reads 25.8 to 28.1 uV/rtHz at code 31
 (31.8 before). Flicker noise of Q2 and the Q1 units gives 97 % of the power at
 ss_cold, so the stretch figure stays open.
+
+Drawing the core
+----------------
+
+The core is drawn by layout/pucbandgap_core.tcl with Magic's sky130 device procedures.
+These failures were met on the way to a clean ``signoff run
+signoff/pucbandgap_core.toml``:
+
+* Neighbouring NMOS guard rings that shared one bar put the 5 V n+ implants of two
+  devices 0.66 um apart, against 0.7 um (hvntm.2). The rings are now set 50 nm apart.
+* Rings of unequal height left two offset contact rows on a shared bar (licon.2). Every
+  device after the first in a row is drawn without its left ring contacts.
+* Ring vias on neighbouring devices left metal1 0.05 um and contacts 0.17 um apart at
+  the shared corners (m1.2, mcon.2). Only the dummies carry ring vias, and the bodies
+  reach vdd or vss through the procedures' local-interconnect rings. On the resistor
+  array's own ring the side vias cover 90 % of their edge for the same reason.
+* The kit's via procedures read the box in internal units, so the script switches
+  units around each call.
+* A GDS written after Magic's ``drc style drc(full)`` lost the RPM layer, and every
+  resistor was extracted as res_generic_po. The GDS is written before the full-rule
+  check.
+* The nb bar on metal3 came too close to the MIM top plates (capm.11). It sits 1.2 um
+  above the plates' metal3.
+* In one variant the vp and vn straps over the pair shorted, which LVS reported as
+  the ports vn and vng shorted. The vp jog is kept lowest in that channel.
+* MCP was first drawn as eight fingers of 12 um (96 um against 100 um), which LVS
+  reported as a size mismatch after merging the fingers.
+* MCP's gate contacts first faced the NMOS side, near the n-well edge, where they
+  added capacitance from vp to the substrate (6.1 fF). They face the mirror now, and
+  the extracted vp has 4.2 fF to vss and 171 fF of wiring to vdd.
+* Each stacked mirror unit is one two-finger device whose outer diffusions go to vdd
+  and to the drain, so the shared middle diffusion is the unit's internal node and LVS
+  sees two W/L = 5/20 um devices in series.
+* With MCP widened to 200 um, the via2 that joins the vp drop to the mirror's gate
+  line was silently left out, and LVS found MCP, MN1C and MP1C on a net of their own
+  (core_vref then read 2.7 to 4.8 V). The via's centre lay off the 5 nm grid, its two
+  edges were rounded apart to a box of 0.275 um, and the kit's via procedure draws
+  nothing under 0.28 um. The script snaps every via centre to the grid first.

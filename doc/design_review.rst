@@ -107,4 +107,57 @@ Second review of the plan
      - serious
      - A kind analog configuration for pucbandgap_core with the extracted core put
        back, failing when that netlist is missing, and DRC and LVS of the core.
-     - not built yet (pending: pucbandgap_core-analog, pucbandgap_core-layout)
+     - signoff/pucbandgap_core.toml (drc, lvs, pex, core_vref at every corner on the
+       extracted core) and the core's layout key in signoff/pucbandgap.toml, so every
+       row there runs on the extracted core; fault
+       tests/faults/layout_q1_emitter.patch, which must fail lvs
+
+Review of the built circuit and of the drawn-core plan
+------------------------------------------------------
+
+V1 and V2 were found by running the first circuit. R11 and R12 came from reading the
+plan for the drawn core against the built netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A 2.5 V supply edge of 1 us lifts or drops VREF by 166 to 282 mV at every corner,
+       and PSR falls to about 20 dB near 100 kHz.
+     - serious
+     - Trim switches at W/L 8.5/0.5 um, whose gate charge at vdd was the largest cause;
+       a 6.7 pF MIM filter across R2; a 3 pF PMOS capacitor from vp to vdd. PSR at
+       100 kHz is now 46 to 51 dB (design notes).
+     - supply_step bench, stepping both ways, own row supply_edge (at most 30 mV) and
+       supply_step at every corner at -40 and 125 C; startup and startup_vpc_high with
+       the filter in
+   * - V2
+     - Untrimmed VREF has a sigma of 38 to 41 mV over the mismatch samples, past both
+       ends of its window, and the tempco trim leaves the offset in place.
+     - serious
+     - The breakdown gave 84 % to the PMOS mirror and 16 % to the pair. Mirror units of
+       two 5/20 um devices in series, pair and start-up replica at 60/7.5 um.
+     - own row vref_spread (sigma of function.vref over 30 samples, at most 15 mV); the
+       200-sample tempco run, recorded in the design notes
+   * - R11
+     - Device probes find no vector on the extracted core, so the function bench would
+       be voided.
+     - serious
+     - The function bench prints headroom from net voltages; the saturation voltages
+       were compared once in a schematic run.
+     - function bench with the core's layout key set (every row of
+       signoff/pucbandgap.toml); the saturation voltages in the design notes
+   * - R12
+     - A filter to vss takes Q2's current while vref is low and stalls the start-up.
+     - serious
+     - The filter sits across R2. On the built circuit 6.7 pF to vss did not slow the
+       start-up, while 10 pF to vss took 81 us against 49 us across R2 at ss_cold and
+       125 C.
+     - startup and startup_vpc_high at ss_cold at -40 and 125 C with 2 and 8 filter
+       units, the supply-edge row at ff_hot (design notes)

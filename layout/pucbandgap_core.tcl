@@ -6,7 +6,7 @@ set mirror_l 20
 set cascode_w 12
 set cascode_narrow_w 6
 set cascode_l 10
-set mcp_w 100
+set mcp_w 200
 set mcp_l 10
 set mcp_nf 8
 set pair_w 60
@@ -65,6 +65,10 @@ proc wire {layer x1 y1 x2 y2 {width 0.4}} {
 
 # Draw a via with the kit's procedure, centred on (x, y)
 proc via {kind x y {width 0} {height 0}} {
+    # Snap the centre first: edges rounded apart can leave the box under the
+    # kit's minimum, and its procedure then draws nothing.
+    set x [grid $x]
+    set y [grid $y]
     set size [dict get {via1 0.26 via2 0.28 via3 0.32} $kind]
     set width [expr {max($width, $size)}]
     set height [expr {max($height, $size)}]
@@ -120,7 +124,10 @@ proc measure {name} {
     set nf [dict get $geom($name) nf]
     set strips {}
     if {[dict get $geom($name) turned]} {
-        set strips [list [expr {$gy1 - $contact_offset}] [expr {$gy2 + $contact_offset}]]
+        set step [expr {($gy2 - $gy1 + 2 * $contact_offset) / $nf}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend strips [expr {$gy1 - $contact_offset + $k * $step}]
+        }
         set bar [expr {($px1 + $px2) / 2.0}]
     } else {
         set step [expr {($gx2 - $gx1 + 2 * $contact_offset) / $nf}]
@@ -343,21 +350,24 @@ set row_y [expr {[ring MN1C top] + 2.5}]
 next MCP pfet_g5v0d10v5 $unit                                  ;# vp gate capacitor
 centre_row MCP $xc
 
-# Place the mirror row, turned so that L runs up
-set unit [list w $mirror_w l $mirror_l nf 1 topc 1 botc 0]
+# Place the mirror row of stacked units, turned so that L runs up
+# Each unit is one two-finger device on a shared diffusion. Its lower finger
+# is the source half on vdd, its middle strip the internal node and its upper
+# finger the drain half.
+set unit [list w $mirror_w l $mirror_l nf 2 topc 1 botc 0]
 set cursor 0
 set row_y [expr {[ring MCP top] + 1.0}]
 set turned 1
-next DMPa  pfet_g5v0d10v5 [concat $unit viagr 100]             ;# left dummy
-next MPB1a pfet_g5v0d10v5 [concat $unit gbc 0]                 ;# iptat1 unit
-next MP1a  pfet_g5v0d10v5 [concat $unit gbc 0]                 ;# PTAT loop unit
-next MPB2a pfet_g5v0d10v5 [concat $unit gbc 0]                 ;# iptat2 unit
-next MP2   pfet_g5v0d10v5 [concat $unit gbc 0]                 ;# CTAT loop unit
-next MP3   pfet_g5v0d10v5 [concat $unit gbc 0]                 ;# output branch unit
-next MPB2b pfet_g5v0d10v5 [concat $unit gbc 0]                 ;# iptat2 unit
-next MP1b  pfet_g5v0d10v5 [concat $unit gbc 0]                 ;# PTAT loop unit
-next MPB1b pfet_g5v0d10v5 [concat $unit gbc 0]                 ;# iptat1 unit
-next DMPb  pfet_g5v0d10v5 [concat $unit gbc 0 viagr 100]       ;# right dummy
+next DMPa  pfet_g5v0d10v5 [concat $unit viagr 100]             ;# left dummy stack
+next MPB1a pfet_g5v0d10v5 [concat $unit gbc 0]                 ;# iptat1 stack
+next MP1a  pfet_g5v0d10v5 [concat $unit gbc 0]                 ;# PTAT loop stack
+next MPB2a pfet_g5v0d10v5 [concat $unit gbc 0]                 ;# iptat2 stack
+next MP2   pfet_g5v0d10v5 [concat $unit gbc 0]                 ;# CTAT loop stack
+next MP3   pfet_g5v0d10v5 [concat $unit gbc 0]                 ;# output branch stack
+next MPB2b pfet_g5v0d10v5 [concat $unit gbc 0]                 ;# iptat2 stack
+next MP1b  pfet_g5v0d10v5 [concat $unit gbc 0]                 ;# PTAT loop stack
+next MPB1b pfet_g5v0d10v5 [concat $unit gbc 0]                 ;# iptat1 stack
+next DMPb  pfet_g5v0d10v5 [concat $unit gbc 0 viagr 100]       ;# right dummy stack
 set mirror_drains {MPB1a pb1 MP1a p1 MPB2a pb2 MP2 p2 MP3 p3 MPB2b pb2 MP1b p1 MPB1b pb1}
 centre_row [concat DMPa [dict keys $mirror_drains] DMPb] $xc
 
@@ -661,7 +671,7 @@ tie DMPCa top
 tie DMPCb top
 foreach name {DMPa DMPb} {
     rect metal1 [gate $name left] [expr {[ring $name bottom] + 0.1}] \
-        [expr {[bar $name] + 0.13}] [expr {[strip $name 1] + 0.115}]
+        [expr {[bar $name] + 0.13}] [expr {[strip $name end] + 0.115}]
 }
 
 # Tie MN1C's ring to the pair's at the left end
@@ -737,11 +747,14 @@ for {set k 0} {$k <= $mcp_nf} {incr k} {
     wire metal1 [strip MCP $k] [expr {[ring MCP bottom] + 0.1}] [strip MCP $k] [expr {[gate MCP bottom] + 0.5}] 0.23
 }
 
-# Connect the mirror gates on vp
-set vp_y [expr {([gate MP2 bottom] + [gate MP2 top]) / 2.0}]
+# Connect the mirror gates on vp across the source halves, with each
+# column's two gate contacts joined on metal1
+set vp_y [expr {([gate MP2 bottom] + [strip MP2 1]) / 2.0}]
 wire metal2 0 $vp_y [expr {[bar MPB1b] + 0.3}] $vp_y
 dict for {name net} $mirror_drains {
     via via1 [bar $name] $vp_y 0 [expr {$mirror_l - 0.6}]
+    rect metal1 [expr {[bar $name] - 0.115}] [expr {[gate $name bottom] + 0.02}] \
+        [expr {[bar $name] + 0.115}] [expr {[gate $name top] - 0.02}]
 }
 
 # Lay the vdd plate over the capacitor ring and the mirror sources
@@ -776,7 +789,7 @@ foreach net $tracks {
 }
 dict for {name net} $mirror_drains {
     set x [expr {([gate $name left] + [gate $name right]) / 2.0}]
-    stub $x [strip $name 1] $track_y($net)
+    stub $x [strip $name end] $track_y($net)
     lappend track_x($net) $x
 }
 dict for {name net} $cascode_sources {

@@ -14,6 +14,7 @@ from the kit's 5 V MOS devices, pnp_05v5 bipolars and res_high_po resistors.
   |  pucbandgap_startup     NMOS pair MN1 (MN1C on vnc), MN2  |
   |  sense replica of MN2   R1, Q1 (4 units), Q2 (1 unit)     |
   |  injectors on vp, vpc   MP3 -> vref -> R2 -> node B       |--> vref
+  |                         6.7 pF MIM filter across R2       |
   |                         R2 trim segments, NMOS bypass     |
   |  pucbandgap_trim                 ^                        |
   |  five inverters -----------------+ b4..b0                 |
@@ -25,8 +26,11 @@ from the kit's 5 V MOS devices, pnp_05v5 bipolars and res_high_po resistors.
 The core is a self-biased current-mirror bandgap with one pnp pair. Q2 carries the
 CTAT branch and the output branch together, and R2 carries half of R1's current, so
 VREF = VBE2 + (R2 / (2 R1)) VT ln 4 needs no third bipolar. Cascodes on the mirror and
-on MN1 hold the supply dependence down. The start-up senses the loop through a replica
-of MN2 over its own pnp unit and pulls vp and vpc low until the loop runs.
+on MN1 hold the supply dependence down, and a MIM filter across R2 with a 6 pF gate
+capacitor from vp to vdd holds VREF through fast supply edges. The start-up senses the
+loop through a replica of MN2 over its own pnp unit and pulls vp and vpc low until the
+loop runs. The core is drawn in Magic and extracted for sign-off, and the bias, start-up
+and trim blocks are simulated as schematics.
 
 ## Results
 
@@ -72,12 +76,14 @@ more positive temperature slope.
 
 ## Running it
 
-You need the EDA tools of this machine on PATH (ngspice, xschem), the SKY130 kit under
+You need the EDA tools of this machine on PATH (ngspice, xschem, magic, netgen,
+klayout), the SKY130 kit under
 `$PDK_ROOT/sky130A`, Tcl with tcltest, GNU make, and `signoff`. `signoff` is the
 project's sign-off tool and is required: only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-From the project's root, the main job builds the netlists and prints the sign-off table:
+From the project's root, the main job builds the netlists and the core layout, and
+prints the sign-off tables of the whole circuit and of the drawn core:
 
     make signoff
 
@@ -94,9 +100,11 @@ folder and prints `signoff/pending`. While you work on one bench,
 | folder | contents |
 |---|---|
 | xschem/ | the leaf cells; pucbandgap_core.sch is written by pucbandgap_core.tcl |
+| layout/ | the Magic Tcl script that draws the core (`make layout` writes build/layout/) |
 | spice/ | the hand-written top level |
 | benches/ | ngspice decks, one per bench |
 | scripts/ | the trim search and the noise check, in Tcl |
 | tests/ | tcltest tests, their cases and the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | a configuration with the crossing corners, for runs by hand outside CI |
 | doc/ | design notes and the design review table |
