@@ -6,7 +6,7 @@ set mirror_l 20
 set cascode_w 12
 set cascode_narrow_w 6
 set cascode_l 10
-set mcp_w 200
+set mcp_w 300
 set mcp_l 10
 set mcp_nf 8
 set pair_w 60
@@ -343,11 +343,17 @@ centre_row MN1C $xc
 # Its gate bars face the mirror and its strips the NMOS side, because gate
 # wiring near the well edge couples to the substrate. Ring vias stop short
 # of the corners on the left and right sides (mcon.2).
-set unit [list w [expr {double($mcp_w) / $mcp_nf}] l $mcp_l nf $mcp_nf topc 1 botc 0 \
+# It is split over two rows, because taller fingers leave p-diffusion more
+# than 15 um from the ring's n-tap (LU.3).
+set unit [list w [expr {double($mcp_w) / $mcp_nf / 2}] l $mcp_l nf $mcp_nf topc 1 botc 0 \
     viagt 100 viagb 100 viagl 90 viagr 90]
 set cursor 0
 set row_y [expr {[ring MN1C top] + 2.5}]
-next MCP pfet_g5v0d10v5 $unit                                  ;# vp gate capacitor
+next MCPa pfet_g5v0d10v5 $unit                                 ;# vp gate capacitor, lower half
+centre_row MCPa $xc
+set cursor 0
+set row_y [expr {[ring MCPa top] + 1.0}]
+next MCP pfet_g5v0d10v5 $unit                                  ;# vp gate capacitor, upper half
 centre_row MCP $xc
 
 # Place the mirror row of stacked units, turned so that L runs up
@@ -399,7 +405,7 @@ puts [format "layout: core %.2f x %.2f um" $width $top]
 
 # Keep the PMOS rows and their channels in one n-well, so that vp and the
 # mirror tracks run over vdd and not over the substrate.
-rect nwell 0 [expr {[ring MCP bottom] - 0.475}] $right [expr {[ring DMPCa top] + 0.475}]
+rect nwell 0 [expr {[ring MCPa bottom] - 0.475}] $right [expr {[ring DMPCa top] + 0.475}]
 
 # Walk R2 and collect straps and node ends
 set top_side 1
@@ -736,16 +742,21 @@ wire metal3 $a1_x $a1_y $a1_x $source_y 0.5
 via via2 $a1_x $a1_y
 via via2 $a1_x $source_y
 
-# Connect the capacitor gates on vp and its strips to its ring
-set mcp_vp_y [bar MCP]
-wire metal2 [strip MCP 0] $mcp_vp_y [strip MCP end] $mcp_vp_y
-for {set k 0} {$k < $mcp_nf} {incr k} {
-    set gx [expr {([strip MCP $k] + [strip MCP [expr {$k + 1}]]) / 2.0}]
-    via via1 $gx $mcp_vp_y [expr {$mcp_l - 0.6}]
+# Connect the capacitor gates on vp and its strips to its rings, and join the rings
+foreach name {MCPa MCP} {
+    set y [bar $name]
+    lappend mcp_vp_y $y
+    wire metal2 [strip $name 0] $y [strip $name end] $y
+    for {set k 0} {$k < $mcp_nf} {incr k} {
+        set gx [expr {([strip $name $k] + [strip $name [expr {$k + 1}]]) / 2.0}]
+        via via1 $gx $y [expr {$mcp_l - 0.6}]
+    }
+    for {set k 0} {$k <= $mcp_nf} {incr k} {
+        wire metal1 [strip $name $k] [expr {[ring $name bottom] + 0.1}] [strip $name $k] [expr {[gate $name bottom] + 0.5}] 0.23
+    }
 }
-for {set k 0} {$k <= $mcp_nf} {incr k} {
-    wire metal1 [strip MCP $k] [expr {[ring MCP bottom] + 0.1}] [strip MCP $k] [expr {[gate MCP bottom] + 0.5}] 0.23
-}
+rect metal1 [expr {[ring MCP left] + 0.5}] [expr {[ring MCPa top] - 0.2}] \
+    [expr {[ring MCP right] - 0.5}] [expr {[ring MCP bottom] + 0.2}]
 
 # Connect the mirror gates on vp across the source halves, with each
 # column's two gate contacts joined on metal1
@@ -823,13 +834,13 @@ foreach name [dict keys $cascode_sources] {
 # Drop vp from MP1C past the mirror gates and the capacitor to MN1C
 set vp_x [strip MP1C 0]
 wire metal3 $vp_x $drain_y $vp_x $strap_y 0.5
-foreach y [list $vp_y $mcp_vp_y $drain_y] {
+foreach y [list $vp_y {*}$mcp_vp_y $drain_y] {
     via via2 $vp_x $y
 }
 
 # Drop vn from MP2C to MN2's drain, with a branch to the left edge
 set vn_x [strip MP2C 0]
-set vn_edge_y [expr {([ring MN1C top] + [ring MCP bottom]) / 2.0}]
+set vn_edge_y [expr {([ring MN1C top] + [ring MCPa bottom]) / 2.0}]
 wire metal3 $vn_x $vn_y $vn_x $strap_y 0.5
 wire metal2 0 $vn_edge_y $vn_x $vn_edge_y
 via via2 $vn_x $vn_edge_y

@@ -192,7 +192,7 @@ for {set i 1} {$i <= 4} {incr i} {
 note 0 2380 {across R2, not to vss, where it would take Q2's current and stall start-up}
 
 # vp follows a supply edge through its gate capacitance to vdd
-mos p MCP 0 2500 vdd vp vdd vdd 200 10 {about 6 pF, so vp follows a supply edge}
+mos p MCP 0 2500 vdd vp vdd vdd 300 10 {about 9 pF, so vp follows a supply edge}
 
 set file [open $out w]
 puts $file [join $lines \n]
