@@ -159,8 +159,8 @@ held stiff by large ideal capacitors (scratch copies of the deck):
   extracted core (ff_hot, 125 C), where vref has 7.9 fF and vn 3.1 fF of wiring to vdd.
   Copies of the extracted deck (by hand) gave 24.0 mV with MCP doubled, 23.0 mV with
   six filter units and 20.3 mV with both; the worst start-up rose from 62.4 to 71.9 us
-  with MCP doubled. Six filter units do not fit over the passive block, so MCP is now
-  200/10 um (about 6 pF). A capacitor from vpc to vdd made no difference (tried up to 100/10 um), so
+  with MCP doubled. Six filter units do not fit over the passive block, so MCP went
+  to 200/10 um, and then to 300/10 um for the crossing described under Crossings. A capacitor from vpc to vdd made no difference (tried up to 100/10 um), so
   none was added. The estimated wire loads of the core, which tied vp and vpc to vss,
   are gone now that the core is extracted.
 
@@ -234,6 +234,13 @@ units went from 3/6 um to 5/20 um, which gave a sigma of 11.6 mV, and then to tw
 5/20 um devices in series each, which halves the mirror's share again. The pair went
 from 20/3 um to 60/7.5 um (sigma Vt 0.39 mV, gm/ID still near 20), and the start-up's
 replica MSa, MSb with it. The row vref_spread now reads 10.3 mV at tt (at most 15 mV).
+
+The tempco bench was run once with 200 samples on the final circuit, outside CI
+(``signoff sim signoff/pucbandgap.toml tempco --corner tt --samples 200``, on the
+schematic netlists, which give the same DC figures as the extracted core because the
+extraction adds capacitance only). The tempco after trim lies within 17.46 to
+23.10 ppm/C (mean 20.18 ppm/C), at best codes 11 to 24. VREF after that trim lies within
+1.1916 to 1.2427 V with a sigma of 9.66 mV, against 35 mV on the first circuit.
 
 With the stacked mirror, the split of headroom between the mirror and its cascodes
 moved with the bias feed MPS and MPN. At 3/6 um they fed about four unit currents into

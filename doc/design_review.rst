@@ -132,7 +132,7 @@ plan for the drawn core against the built netlists.
        and PSR falls to about 20 dB near 100 kHz.
      - serious
      - Trim switches at W/L 8.5/0.5 um, whose gate charge at vdd was the largest cause;
-       a 6.7 pF MIM filter across R2; a 3 pF PMOS capacitor from vp to vdd. PSR at
+       a 6.7 pF MIM filter across R2; a 9 pF PMOS capacitor from vp to vdd. PSR at
        100 kHz is now 46 to 51 dB (design notes).
      - supply_step bench, stepping both ways, own row supply_edge (at most 30 mV) and
        supply_step at every corner at -40 and 125 C; startup and startup_vpc_high with
@@ -144,7 +144,8 @@ plan for the drawn core against the built netlists.
      - The breakdown gave 84 % to the PMOS mirror and 16 % to the pair. Mirror units of
        two 5/20 um devices in series, pair and start-up replica at 60/7.5 um.
      - own row vref_spread (sigma of function.vref over 30 samples, at most 15 mV); the
-       200-sample tempco run, recorded in the design notes
+       200-sample tempco run (17.5 to 23.1 ppm/C, VREF after trim sigma 9.7 mV),
+       recorded in the design notes
    * - R11
      - Device probes find no vector on the extracted core, so the function bench would
        be voided.

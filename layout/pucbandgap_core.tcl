@@ -24,8 +24,8 @@ set r2_units 55
 set trim_segments {{4 4 series} {3 2 series} {2 1 series} {1 2 parallel} {0 4 parallel}}
 set switch_w 8.5
 set switch_l 0.5
-set mim_w 29
-set mim_l 29
+set mim_w 30
+set mim_l 30
 set mim_nx 2
 set mim_ny 2
 

@@ -185,9 +185,9 @@ foreach {seg from to kind count gate} {
 unit RDa 0 1900 vss vss
 unit RDb 200 1900 vss vss
 
-# vref filter across R2, 6.7 pF over the resistor array
+# vref filter across R2, 7.2 pF over the resistor array
 for {set i 1} {$i <= 4} {incr i} {
-    mim CF$i [expr {($i - 1) * 200}] 2300 vref nb 29 29
+    mim CF$i [expr {($i - 1) * 200}] 2300 vref nb 30 30
 }
 note 0 2380 {across R2, not to vss, where it would take Q2's current and stall start-up}
 

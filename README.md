@@ -26,7 +26,7 @@ from the kit's 5 V MOS devices, pnp_05v5 bipolars and res_high_po resistors.
 The core is a self-biased current-mirror bandgap with one pnp pair. Q2 carries the
 CTAT branch and the output branch together, and R2 carries half of R1's current, so
 VREF = VBE2 + (R2 / (2 R1)) VT ln 4 needs no third bipolar. Cascodes on the mirror and
-on MN1 hold the supply dependence down, and a MIM filter across R2 with a 6 pF gate
+on MN1 hold the supply dependence down, and a MIM filter across R2 with a 9 pF gate
 capacitor from vp to vdd holds VREF through fast supply edges. The start-up senses the
 loop through a replica of MN2 over its own pnp unit and pulls vp and vpc low until the
 loop runs. The core is drawn in Magic and extracted for sign-off, and the bias, start-up
