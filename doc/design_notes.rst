@@ -179,12 +179,14 @@ none           43.0 mV          not run
 12 units       not run          113.7 us
 =============  ===============  ===================
 
-Four units leave margin on both rows. Against the first circuit the filter costs
-start-up time (worst 18.7 us before, 61.2 us now, at ss_cold and 125 C) and gains
-supply rejection above the loop's bandwidth: PSR at 100 kHz and 3.3 V rose from 20.4
-to 21.4 dB to 46.4 to 51.2 dB over the three corners (an ac sweep of the psr deck from
-1 kHz to 10 MHz, by hand), while the 1 kHz figure stayed near 60 dB. The lowest PSR of
-the sweep is now 29.4 dB at 10 MHz.
+Four units leave margin on both rows. The units were later drawn at 30 x 30 um
+(7.2 pF in all), see Crossings. Against the first circuit the filter and MCP cost start-up time (worst 18.7 us before,
+81.3 us on the final extracted core at ss_cold and 125 C, in ``signoff run
+signoff/pucbandgap.toml``) and gain supply rejection above the loop's bandwidth. An ac
+sweep of the psr deck from 1 kHz to 10 MHz (by hand, final extracted core) gives PSR at
+100 kHz and 3.3 V of 47.3 to 50.1 dB over the three corners, against 20.4 to 21.4 dB on
+the first circuit, while the 1 kHz figure is 55.9 to 56.6 dB. The lowest PSR of the
+sweep is 26.8 dB at 10 MHz.
 
 Filter to vss
 -------------
@@ -321,3 +323,35 @@ signoff/pucbandgap_core.toml``:
   (core_vref then read 2.7 to 4.8 V). The via's centre lay off the 5 nm grid, its two
   edges were rounded apart to a box of 0.275 um, and the kit's via procedure draws
   nothing under 0.28 um. The script snaps every via centre to the grid first.
+
+Crossings
+---------
+
+The function, startup, linereg and supply_step benches, which every block takes part
+in, were run at the four crossings of the specification's ranges on the final circuit
+with the extracted core (``signoff sim crossings/pucbandgap_crossings.toml BENCH
+--corner CORNER --samples 0``, by hand; the crossing ss_3v0_low is a corner of
+signoff/pucbandgap.toml and its figures come from ``signoff run
+signoff/pucbandgap.toml``). startup and supply_step run at -40 and 125 C, linereg at
+27 C, function at the crossing's temperature. Each cell gives the worst value.
+
+=====================  ========  =========  =========  ==========  ============  =========
+crossing               vref      iptat      startup    line reg.   supply_step   edge_mv
+=====================  ========  =========  =========  ==========  ============  =========
+ss, 3.0 V, -40 C, low  1.2105 V  0.998 uA   66.0 us    0.44 mV/V   25.7 us       29.3 mV
+ff, 3.0 V, 125 C, low  1.2051 V  1.541 uA   65.2 us    0.34 mV/V   22.4 us       23.0 mV
+ff, 5.5 V, 125 C, high 1.2060 V  1.156 uA   81.6 us    0.46 mV/V   27.5 us       22.3 mV
+ss, 5.5 V, -40 C, high 1.2110 V  0.749 uA   80.8 us    0.33 mV/V   29.6 us       23.6 mV
+=====================  ========  =========  =========  ==========  ============  =========
+
+The supply-edge row missed at the first crossing at 125 C. With MCP at 200/10 um it
+read 32.2 mV. Three attempts were run on copies of that crossing's extracted deck or
+on the drawn core: a filter of six units gave 29.3 mV but does not fit over the passive
+block; MCP at 300/10 um gave 30.02 mV in the whole run; MCP at 300/10 um, drawn in two
+rows against LU.3, with the four MIM units at the kit's largest 30 x 30 um gives
+29.3 mV. At that crossing the rising edge lifts the loop current by 8 % and the
+positive-feedback loop (gain 0.65) lets it decay over more than 10 us, so the filter
+integrates a long error. Holding vpc or adding 0.5 to 2 pF on vnc changed nothing.
+This crossing is kept as the corner ss_3v0_low of signoff/pucbandgap.toml, where every
+row is held in CI. Its margin of 0.7 mV is the smallest of any row, and the start-up,
+at 81.6 us worst over the crossings, has paid for the larger MCP.

@@ -132,8 +132,8 @@ plan for the drawn core against the built netlists.
        and PSR falls to about 20 dB near 100 kHz.
      - serious
      - Trim switches at W/L 8.5/0.5 um, whose gate charge at vdd was the largest cause;
-       a 6.7 pF MIM filter across R2; a 9 pF PMOS capacitor from vp to vdd. PSR at
-       100 kHz is now 46 to 51 dB (design notes).
+       a 7.2 pF MIM filter across R2; a 9 pF PMOS capacitor from vp to vdd. PSR at
+       100 kHz is now 47 to 50 dB (design notes).
      - supply_step bench, stepping both ways, own row supply_edge (at most 30 mV) and
        supply_step at every corner at -40 and 125 C; startup and startup_vpc_high with
        the filter in

@@ -14,7 +14,7 @@ from the kit's 5 V MOS devices, pnp_05v5 bipolars and res_high_po resistors.
   |  pucbandgap_startup     NMOS pair MN1 (MN1C on vnc), MN2  |
   |  sense replica of MN2   R1, Q1 (4 units), Q2 (1 unit)     |
   |  injectors on vp, vpc   MP3 -> vref -> R2 -> node B       |--> vref
-  |                         6.7 pF MIM filter across R2       |
+  |                         7.2 pF MIM filter across R2       |
   |                         R2 trim segments, NMOS bypass     |
   |  pucbandgap_trim                 ^                        |
   |  five inverters -----------------+ b4..b0                 |
@@ -34,32 +34,47 @@ and trim blocks are simulated as schematics.
 
 ## Results
 
-All figures come from `signoff run signoff/pucbandgap.toml` of 2026-12-25 on commit
-17b7245, simulated with ngspice on the schematic netlists. Nothing is extracted yet.
-The worst corner is the one where the figure is closest to its limit.
+The figures come from `signoff run signoff/pucbandgap.toml` and `signoff run
+signoff/pucbandgap_core.toml` of 2026-12-25 on commit e5d3ea1, simulated with ngspice.
+In both runs the core is the netlist that Magic extracted from its layout
+(capacitance only), and the bias, start-up and trim blocks are their schematic
+netlists. signoff's own table marks the rows of the whole circuit as schematic
+(see `signoff/pending`). The worst corner is the one where the figure is closest to
+its limit. The corners are tt, ss_cold and ff_hot of the specification and ss_3v0_low
+(ss, 3.0 V, -40 C, res and cap low), a crossing kept as a corner.
 
 | row | figure | worst at | limit | status | netlist |
 |---|---|---|---|---|---|
-| vref_untrimmed | 1.2018 V | tt | 1.10 to 1.30 V | met | schematic |
-| tempco | 22.35 ppm/C | ss_cold | 60 ppm/C | met | schematic |
-| tempco_mismatch | 29.17 ppm/C | tt, sample 17 of 30 | 100 ppm/C | met | schematic |
-| tempco_stretch | 22.35 ppm/C | ss_cold | 30 ppm/C (stretch) | met | schematic |
-| line_regulation | 1.17 mV/V | ff_hot, 27 C | 3 mV/V | met | schematic |
-| psr_1khz | 57.5 dB | ss_cold, 3.3 V | 40 dB | met | schematic |
-| supply_current | 3.99 uA | tt, 5 V, 27 C | 10 uA | met | schematic |
-| startup | 18.7 us | ss_cold, 125 C | 100 us | met | schematic |
+| vref_untrimmed | 1.2120 V | tt | 1.10 to 1.30 V | met | extracted core |
+| tempco | 21.39 ppm/C | ff_hot | 60 ppm/C | met | extracted core |
+| tempco_mismatch | 22.96 ppm/C | tt, sample 5 of 30 | 100 ppm/C | met | extracted core |
+| tempco_stretch | 21.39 ppm/C | ff_hot | 30 ppm/C (stretch) | met | extracted core |
+| line_regulation | 0.445 mV/V | ss_3v0_low, 27 C | 3 mV/V | met | extracted core |
+| psr_1khz | 55.9 dB | ff_hot, 3.3 V | 40 dB | met | extracted core |
+| supply_current | 5.77 uA | tt, 5 V, 27 C | 10 uA | met | extracted core |
+| startup | 81.3 us | ss_cold, 125 C | 100 us | met | extracted core |
 | model_agreement | none | | 2 mV | pending, no model yet | |
-| function_typical | 1.037 uA | tt | 0.9 to 1.1 uA | met | schematic |
-| function_corners | 0.729 uA | ss_cold | 0.6 to 1.7 uA | met | schematic |
-| loop_gain | 0.722 | ss_cold | 0.8 | met | schematic |
-| noise_10hz | 31.8 uV/rtHz | ss_cold | 10 uV/rtHz (stretch) | missed, pending | schematic |
-| startup_vpc_high (own) | 11.6 us | ss_cold, 125 C | 100 us | met | schematic |
-| supply_step (own) | 7.2 us | ss_cold, 125 C | 100 us | met | schematic |
+| function_typical | 1.057 uA | tt | 0.9 to 1.1 uA | met | extracted core |
+| function_corners | 0.747 uA | ss_cold | 0.6 to 1.7 uA | met | extracted core |
+| loop_gain | 0.646 | ss_cold | 0.8 | met | extracted core |
+| noise_10hz | 28.1 uV/rtHz | ss_cold | 10 uV/rtHz (stretch) | missed, pending | extracted core |
+| startup_vpc_high (own) | 74.1 us | ss_cold, 125 C | 100 us | met | extracted core |
+| supply_step (own) | 29.6 us | ss_cold, 125 C | 100 us | met | extracted core |
+| supply_edge (own) | 29.3 mV | ss_3v0_low, 125 C | 30 mV | met | extracted core |
+| vref_spread (own) | 7.3 mV sigma | tt, 30 samples | 15 mV | met | extracted core |
+| core_vref | 1.2056 V | ff_hot | 1.10 to 1.30 V | met | extracted core |
+| core area | 19576 um2 | | 20000 um2 (plan's budget) | met | layout |
 
-The trim search picks code 16 at tt, 17 at ss_cold and 15 at ff_hot. Everything that
-is not built or met yet is listed in `signoff/pending`, which CI prints: the model, the
-core layout and its extracted rows, the layout fault, the noise stretch figure and the
-start-up release point.
+The core configuration also passes DRC (KLayout and Magic), LVS and extraction, and its
+planted layout fault fails LVS. The trim search picks code 18 at tt, ss_cold and ff_hot
+and 19 at ss_3v0_low. Over 200 mismatch samples at tt (run once outside CI, see the
+design notes) the tempco after trim stays within 17.5 to 23.1 ppm/C and VREF after
+trim has a sigma of 9.7 mV. A 2.5 V supply edge of 1 us moves VREF by at most 29.3 mV
+and it settles within 30 us.
+
+Everything that is not built or met yet is listed in `signoff/pending`, which CI
+prints: the Verilog-A model and its circuit fault, the noise stretch figure, the
+start-up release point and the table's netlist label.
 
 ## Ports
 
