@@ -30,9 +30,9 @@ layout:
 test:
 	tclsh tests/all.tcl
 
-CONFIGS := signoff/pucbandgap.toml signoff/pucbandgap_core.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# sign off the whole circuit, then the drawn core alone; run both before failing
+# sign off every configuration, the whole circuit first; run all before failing
 signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

@@ -83,7 +83,7 @@ set unit_w 5
 set unit_l 20
 set x 0
 foreach {name drain reason} {
-    MP1a p1 {MP1 unit, 0.85 mV sigma Vt per device}
+    MP1a p1 {MP1 unit, 1.2 mV sigma Vt per device, 0.85 mV per stack}
     MP1b p1 {MP1 unit}
     MP2 p2 {one unit, I2 = I1 / 2}
     MP3 p3 {one unit, I3 = I1 / 2 into R2}
@@ -189,7 +189,7 @@ unit RDb 200 1900 vss vss
 for {set i 1} {$i <= 4} {incr i} {
     mim CF$i [expr {($i - 1) * 200}] 2300 vref nb 30 30
 }
-note 0 2380 {across R2, not to vss, where it would take Q2's current and stall start-up}
+note 0 2380 {across R2, because a larger filter to vss takes Q2's current while vref is low and slows start-up}
 
 # vp follows a supply edge through its gate capacitance to vdd
 mos p MCP 0 2500 vdd vp vdd vdd 300 10 {about 9 pF, so vp follows a supply edge}
