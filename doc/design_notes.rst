@@ -164,8 +164,8 @@ held stiff by large ideal capacitors (scratch copies of the deck):
   none was added. The estimated wire loads of the core, which tied vp and vpc to vss,
   are gone now that the core is extracted.
 
-The filter size was chosen from these runs of the final circuit (modified copies of
-the netlist; supply_step at ss_cold and, except for no filter, ff_hot; startup at
+The filter size was chosen from these runs of the final circuit on the schematic
+netlists (modified copies of the netlist; supply_step at ss_cold and, except for no filter, ff_hot; startup at
 ss_cold; four units at all three corners):
 
 =============  ===============  ===================
@@ -235,7 +235,9 @@ goes as 1/L at a given current), and the kit's pfet bins end at L = 20 um. The m
 units went from 3/6 um to 5/20 um, which gave a sigma of 11.6 mV, and then to two
 5/20 um devices in series each, which halves the mirror's share again. The pair went
 from 20/3 um to 60/7.5 um (sigma Vt 0.39 mV, gm/ID still near 20), and the start-up's
-replica MSa, MSb with it. The row vref_spread now reads 10.3 mV at tt (at most 15 mV).
+replica MSa, MSb with it. The row vref_spread now reads 7.3 mV at tt in ``signoff run signoff/pucbandgap.toml``
+on the extracted core, and read 10.3 mV in ``signoff sim`` on the schematic, whose
+devices draw other random numbers (at most 15 mV).
 
 The tempco bench was run once with 200 samples on the final circuit, outside CI
 (``signoff sim signoff/pucbandgap.toml tempco --corner tt --samples 200``, on the
