@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout test signoff clean
+.PHONY: all netlists layout test signoff records plots clean
 
 all: netlists
 
@@ -27,14 +27,38 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pucbandgap_core.tcl
 	@test -s build/layout/pucbandgap_core.gds || { echo "magic wrote no core layout"; exit 1; }
 
+# run the tests, then check that each listed miss still runs and still misses
 test:
 	tclsh tests/all.tcl
+	tclsh tests/misses.tcl
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # sign off every configuration, the whole circuit first; run all before failing
 signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# fit the model at each corner and from 30 mismatch samples, then run its records
+# outside CI; the results go to build/records/
+RECORD_CORNERS := tt ss_cold ff_hot ss_3v0_low
+FIT_RUNS := build/signoff/pucbandgap.sim.model_fit/spec/model_fit
+records: netlists layout
+	@mkdir -p build/records/fits
+	for corner in $(RECORD_CORNERS); do \
+	    signoff sim signoff/pucbandgap.toml model_fit --corner $$corner --samples 0 || exit 1; \
+	    cp $(FIT_RUNS)/$$corner/pucbandgap_fit.mod build/records/fits/$$corner.mod || exit 1; \
+	done
+	signoff sim signoff/pucbandgap.toml model_fit --corner tt --samples 30
+	tclsh scripts/records_sigmas.tcl $(FIT_RUNS) build/records/sigmas.tcl
+	tclsh scripts/records.tcl -seed 1 -draws 1000 build/records/sigmas.tcl build/records \
+	    $(foreach corner,$(RECORD_CORNERS),$(corner)=build/records/fits/$(corner).mod)
+
+# draw the datasheet plots from the last whole signoff run and the model's draws
+# CI never runs this target, so it installs gnuplot itself.
+DRAWS ?= build/records/draws.txt
+plots:
+	command -v gnuplot >/dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
+	tclsh scripts/plots.tcl $(DRAWS)
 
 clean:
 	rm -rf build

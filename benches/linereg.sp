@@ -33,6 +33,8 @@ xload2 load2 load2 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * sweep each code: 0, 16, 31
 foreach code 0 16 31
@@ -57,13 +59,21 @@ foreach code 0 16 31
   dc vsupply 3.0 5.5 0.05
 
   * check the loop at every point
-  let running = vecmin(i(vsense1)) > 0.5e-6
+  * A bare > in a let line redirects its output to a file, so the comparison is written gt.
+  let running = vecmin(i(vsense1)) gt 0.5e-6
   let span = (vecmax(v(vref)) - vecmin(v(vref))) / 2.5 * 1000
   if running
     echo "mv_per_v = $&span"
   else
     echo "mv_per_v = failed"
   end
+
+  * append this code's curve for the datasheet, after one header line
+  let code = 0 * v(vref) + $code
+  wrdata linereg.dat code v(vref)
+  set appendwrite
+  unset wr_vecnames
+
   let low = v(vref)[0]
   let high = v(vref)[length(v(vref)) - 1]
   echo "code $code vref $&low at 3.0 V, $&high at 5.5 V"

@@ -36,12 +36,21 @@ if current > 0.5e-6
   set running = 1
 end
 
-ac lin 1 1k 1k
-let rejection_1k = -db(v(vref))
-if $running = 1
+* sweep ten points a decade
+* The figure is read at index 20 rather than by meas, because meas would print a figure of its own.
+ac dec 10 10 10meg
+let rejection = -db(v(vref))
+let rejection_1k = rejection[20]
+let on_grid = abs(real(frequency[20]) - 1000) lt 1e-3
+if ($running = 1) and on_grid
   echo "psr_db = $&rejection_1k"
 else
   echo "psr_db = failed"
 end
+
+* write the curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata psr.dat rejection
 .endc
 .end

@@ -22,7 +22,7 @@ xload1 load1 load1 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4
 vsense2 iptat2 load2 0
 xload2 load2 load2 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4
 
-.save v(vref) i(vsense1)
+.save v(vdd) v(vref) i(vsense1)
 
 .control
 set num_threads=1
@@ -44,5 +44,17 @@ if (i1_end > 0.5e-6) and (vref_end > 1.10) and (vref_end < 1.30)
 else
   echo "settle_us = failed"
 end
+
+* write the curve for the datasheet on a 1 us grid
+* The run holds about 4000 adaptive points, so both nodes are interpolated onto a plot of their own.
+set transient = $curplot
+setplot new
+compose time start=0 stop=400u step=1u
+setscale time
+let vdd = interpolate({$transient}.v(vdd))
+let vref = interpolate({$transient}.v(vref))
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat vdd vref
 .endc
 .end

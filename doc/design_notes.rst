@@ -357,3 +357,13 @@ integrates a long error. Holding vpc or adding 0.5 to 2 pF on vnc changed nothin
 This crossing is kept as the corner ss_3v0_low of signoff/pucbandgap.toml, where every
 row is held in CI. Its margin of 0.7 mV is the smallest of any row, and the start-up,
 at 81.6 us worst over the crossings, has paid for the larger MCP.
+
+Loop check of the linereg bench
+-------------------------------
+
+The linereg bench checked the loop with ``let running = vecmin(i(vsense1)) > 0.5e-6``.
+In an ngspice control line a bare ``>`` redirects the output, so the line wrote a file
+named ``0.5e-6`` into each run folder and ``running`` only tested that the current was
+not zero. It was found while the bench gained its data output for the datasheet, and the
+comparison is now written ``gt``. No linereg figure changed at any corner
+(``signoff run signoff/pucbandgap.toml``, compared row by row in spec/values.csv).

@@ -58,7 +58,11 @@ notes describe.
      - The model's VT ln 4 and nominal mirror ratios miss by more than 2 mV.
      - serious
      - Fit dVBE(T) and the branch currents from block runs at each corner.
-     - not built yet (pending: model, pucbandgap:spec:model_agreement)
+     - model_fit and model benches at every corner (model_agreement, pnp_ratio). The
+       recorded tt pnp block reads 1.11 % above VT ln 4 at -40 C, not the review's 0.4
+       to 0.6 %, because the kit's reverse Early voltage adds about 0.6 % to the 0.41 %
+       of recombination. The review's test stays as a listed miss (pending:
+       r6-dvbe-band), and tests/model_fit.test holds the recorded 1.0 to 1.2 %.
    * - R7
      - Leakage out of vp at 125 C moves VREF.
      - serious

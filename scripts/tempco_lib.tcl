@@ -85,6 +85,44 @@ proc tempco::deck {header netlist top guesses data} {
     return [join $lines \n]\n
 }
 
+# Run the trim search in a folder
+# Returns the path of its output.
+proc tempco::search {folder header netlist root} {
+    variable codes
+    set deck [file join $folder tempco.sp]
+    set data [file join $folder tempco.dat]
+    set log [file join $folder tempco.log]
+
+    # Write the deck
+    set channel [open $deck w]
+    puts -nonewline $channel [tempco::deck $header $netlist \
+        [file join $root spice pucbandgap.spice] [file join $root benches running_state.inc] $data]
+    close $channel
+
+    # Remove the last output, because the deck appends to it
+    file delete $data $log
+
+    # Run ngspice
+    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "this corner"}]
+    puts "tempco: ngspice sweeps $codes codes at $corner"
+    set start [clock milliseconds]
+    set status [catch {exec -ignorestderr stdbuf -oL ngspice -b $deck >& $log} output options]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "ngspice exited with [lindex $code 2]; see $log"
+        }
+        error "ngspice did not run: $output"
+    }
+    set errors [tempco::log_errors $log]
+    if {[llength $errors]} {
+        error "ngspice reported [lindex $errors 0]; see $log"
+    }
+    puts [format "tempco: ngspice finished in %.1f s" $seconds]
+    return $data
+}
+
 # Read the search output
 # Each row holds temperature, code, VREF and the I1 sense current.
 proc tempco::read_run {path} {

@@ -119,8 +119,9 @@ most of it in the whole-circuit sign-off. While you work on one bench,
 | layout/ | the Magic Tcl script that draws the core (`make layout` writes build/layout/) |
 | spice/ | the hand-written top level |
 | benches/ | ngspice decks, one per bench |
-| scripts/ | the trim search and the noise check, in Tcl |
+| model/ | the Verilog-A model for OpenVAF |
+| scripts/ | the trim search, the noise check, the model's fit, bench and records, and the plots, in Tcl |
 | tests/ | tcltest tests, their cases and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | a configuration with the crossing corners, for runs by hand outside CI |
-| doc/ | design notes and the design review table |
+| doc/ | the datasheet with its plots, the model's records, design notes and the design review table |
