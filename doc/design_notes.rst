@@ -337,14 +337,14 @@ signoff/pucbandgap.toml and its figures come from ``signoff run
 signoff/pucbandgap.toml``). startup and supply_step run at -40 and 125 C, linereg at
 27 C, function at the crossing's temperature. Each cell gives the worst value.
 
-=====================  ========  =========  =========  ==========  ============  =========
-crossing               vref      iptat      startup    line reg.   supply_step   edge_mv
-=====================  ========  =========  =========  ==========  ============  =========
-ss, 3.0 V, -40 C, low  1.2105 V  0.998 uA   66.0 us    0.44 mV/V   25.7 us       29.3 mV
-ff, 3.0 V, 125 C, low  1.2051 V  1.541 uA   65.2 us    0.34 mV/V   22.4 us       23.0 mV
-ff, 5.5 V, 125 C, high 1.2060 V  1.156 uA   81.6 us    0.46 mV/V   27.5 us       22.3 mV
-ss, 5.5 V, -40 C, high 1.2110 V  0.749 uA   80.8 us    0.33 mV/V   29.6 us       23.6 mV
-=====================  ========  =========  =========  ==========  ============  =========
+======================  ========  =========  =========  ==========  ============  =========
+crossing                vref      iptat      startup    line reg.   supply_step   edge_mv
+======================  ========  =========  =========  ==========  ============  =========
+ss, 3.0 V, -40 C, low   1.2105 V  0.998 uA   66.0 us    0.44 mV/V   25.7 us       29.3 mV
+ff, 3.0 V, 125 C, low   1.2051 V  1.541 uA   65.2 us    0.34 mV/V   22.4 us       23.0 mV
+ff, 5.5 V, 125 C, high  1.2060 V  1.156 uA   81.6 us    0.46 mV/V   27.5 us       22.3 mV
+ss, 5.5 V, -40 C, high  1.2110 V  0.749 uA   80.8 us    0.33 mV/V   29.6 us       23.6 mV
+======================  ========  =========  =========  ==========  ============  =========
 
 The supply-edge row missed at the first crossing at 125 C. With MCP at 200/10 um it
 read 32.2 mV. Three attempts were run on copies of that crossing's extracted deck or
@@ -367,3 +367,35 @@ named ``0.5e-6`` into each run folder and ``running`` only tested that the curre
 not zero. It was found while the bench gained its data output for the datasheet, and the
 comparison is now written ``gt``. No linereg figure changed at any corner
 (``signoff run signoff/pucbandgap.toml``, compared row by row in spec/values.csv).
+
+Model fit
+---------
+
+The model's parameters come from three block runs of the extracted core at each
+corner (scripts/model_fit_lib.tcl), and the model bench compares the model with the
+whole circuit at the circuit's best code. The failures met while building it:
+
+* Solver tolerance. With the project's reltol of 1e-4, the bare-core sweeps, which
+  start each temperature from the last, left VBE up to 70 uV off. That is about 1 mV at
+  VREF, because K = 14.8 multiplies any dVBE error. The block decks set reltol=1e-6.
+  The running core and the trim search solve each point from scratch and were not
+  affected.
+* Leakage near 125 C. The held-off devices of the bare core leak enough to bend a
+  single-current reading of R2 / R1 by about 0.05 %. R2 / R1 is read from the
+  difference of two cores at 1 and 2 times the current, and the pnp block reads its
+  emitter currents back across R1 and R2.
+* I3 / I1 above 100 C. The ratio rises faster than a quadratic can follow, most likely
+  from leakage out of the vp branch. Every temperature fit is reweighted toward its
+  largest residual (minimax), which halves the worst residual against plain least
+  squares. The largest remaining residual is 0.10 to 0.14 mV of VREF, from I3 / I1.
+* Line regulation read from node B. The supply slope was first read one column off,
+  from V(nb) rather than VREF, and gave 0.015 mV/V at tt against the linereg bench's
+  0.2 mV/V. The fit's line-regulation term now reads VREF, and a test with known
+  supply steps in both orders guards it. The slope enters only away from the corner's
+  supply, so model_agreement did not see it.
+* Design review finding R6 expects dVBE at equal currents to exceed VT ln 4 by 0.4 to
+  0.6 % at -40 C. The kit gives 1.11 % at tt. On bare devices, switching the kit's
+  parameters off one at a time gave 0.41 % from the recombination current (ISE, NE),
+  about 0.6 % from the reverse Early voltage (VAR 4.3 V) and 0.1 % each from IKF and
+  NF. The fit takes dVBE from the block at the core's own currents, so the model is
+  unaffected. The review's band stays as a listed miss (tests/misses/r6_band.test).

@@ -1,0 +1,325 @@
+pucbandgap datasheet
+====================
+
+pucbandgap is a trimmed 1.2 V bandgap reference with two 1 uA PTAT bias outputs, for
+a power-management chip on SKY130. It runs from 3.0 to 5.5 V over -40 to 125 C, draws
+about 6 uA besides its PTAT outputs, and holds VREF within about 22 ppm/C after a trim
+of R2 over five static pins. It is built from the kit's 5 V MOS devices, pnp_05v5
+bipolars, res_high_po resistors and MIM capacitors, and its core is drawn in Magic in
+88 x 222 um.
+
+The IP has no digital logic. The five trim pins are static levels, and the five
+inverters that drive the trim switches are transistors in every testbench, so no logic
+testbench, reset test or place-and-route flow applies to it.
+
+Block diagram
+-------------
+
+::
+
+                           vdd
+                            |
+  +-------------------------+---------------------------------+
+  |  pucbandgap_bias         pucbandgap_core                  |
+  |  vpc, vnc  -----------> PMOS mirror MP1 MP2 MP3 MPB1 MPB2 |--> iptat1
+  |                         with cascodes on vpc              |--> iptat2
+  |  pucbandgap_startup     NMOS pair MN1 (MN1C on vnc), MN2  |
+  |  sense replica of MN2   R1, Q1 (4 units), Q2 (1 unit)     |
+  |  injectors on vp, vpc   MP3 -> vref -> R2 -> node B       |--> vref
+  |                         7.2 pF MIM filter across R2       |
+  |                         R2 trim segments, NMOS bypass     |
+  |  pucbandgap_trim                 ^                        |
+  |  five inverters -----------------+ b4..b0                 |
+  +--------^--------------------------------------------------+
+           |                        |
+     trim4..trim0                  vss
+
+The mirror forces I1 through MN1, R1 and the four Q1 units, and half of it through MN2
+into Q2. The pair holds node A (top of R1) at node B (Q2's emitter), so
+I1 R1 = VT ln 4 and VREF = VBE2 + (R2 / (2 R1)) VT ln 4. MP3 drives the other half of
+I1 through R2 into node B, so Q2 carries I1 and no third bipolar is needed. The trim
+sets R2 and with it the PTAT share of VREF, while the PTAT outputs stay at I1.
+
+Ports
+-----
+
+=========  ==========  =========================================================
+port       direction   description
+=========  ==========  =========================================================
+vdd        supply      3.0 to 5.5 V
+vss        ground      substrate and pnp collectors
+vref       output      about 1.216 V after trim, gate loads only (see Load on vref)
+iptat1     output      PTAT current of about 1.06 uA at 27 C, sourced from vdd
+iptat2     output      a second copy of iptat1
+trim4..0   input       R2 trim code, each pin at vss or vdd; a 1 puts its segment in
+=========  ==========  =========================================================
+
+Operating conditions
+--------------------
+
+=============================  =====================================================
+condition                      range
+=============================  =====================================================
+supply                         3.0 to 5.5 V
+temperature                    -40 to 125 C
+supply ramp at power-up        10 us or slower (benches), from 0 V
+trim pins                      static, within 0.5 V of vss or vdd
+iptat1, iptat2 voltage         0 V to vdd - 0.6 V
+load on vref                   a MOS gate and up to 0.5 pF of wiring (benches)
+=============================  =====================================================
+
+Electrical characteristics
+--------------------------
+
+The figures come from ``signoff run signoff/pucbandgap.toml`` in CI on commit ee1642a
+on 2026-12-25. Every row was simulated with the core extracted from its layout
+(capacitance only) and the bias, start-up and trim blocks as schematics, except the
+model rows, which compare the Verilog-A model with that circuit. Min and max are taken
+over the corners tt (3.3 V), ss_cold (ss, 3.0 V), ff_hot (ff, 5.5 V) and ss_3v0_low
+(ss, 3.0 V, low resistors and capacitors), and typical is tt. Each bench sets its own
+temperature as its row says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 8 8 8 12 16
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - limit
+     - source
+   * - VREF, untrimmed
+     - code 16, 27 C, after a 10 us ramp
+     - 1.2056
+     - 1.2120
+     - 1.2120
+     - 1.10 to 1.30 V
+     - extracted core
+   * - VREF after best trim
+     - best code, 27 C
+     - 1.2157
+     - 1.2163
+     - 1.2195
+     - none
+     - extracted core
+   * - tempco after best trim
+     - box, -40 to 125 C
+     - 20.50
+     - 20.50
+     - 21.39
+     - 60 ppm/C
+     - extracted core
+   * - tempco, 30 mismatch samples
+     - tt, each sample's best code
+     - 18.88
+     -
+     - 22.96
+     - 100 ppm/C
+     - extracted core
+   * - sigma of untrimmed VREF
+     - tt, code 16, 30 samples
+     -
+     - 7.26
+     -
+     - 15 mV
+     - extracted core
+   * - line regulation
+     - 3.0 to 5.5 V, 27 C, codes 0, 16, 31
+     - 0.195
+     -
+     - 0.445
+     - 3 mV/V
+     - extracted core
+   * - PSR
+     - 1 kHz, 3.3 V, code 16
+     - 55.9
+     - 56.6
+     - 56.7
+     - 40 dB
+     - extracted core
+   * - supply current
+     - 5 V, 27 C, without the PTAT outputs
+     -
+     - 5.77
+     -
+     - 10 uA
+     - extracted core
+   * - PTAT output current
+     - code 16, at the corner's temperature
+     - 0.747
+     - 1.057
+     - 1.543
+     - 0.6 to 1.7 uA
+     - extracted core
+   * - start-up time
+     - 10 us ramp, to 1 % of final, -40 and 125 C
+     - 54.2
+     -
+     - 81.3
+     - 100 us
+     - extracted core
+   * - start-up from vp and vpc at vdd
+     - -40 and 125 C
+     - 48.0
+     -
+     - 74.1
+     - 100 us
+     - extracted core
+   * - VREF excursion on a supply edge
+     - 3.0 to 5.5 V and back, 1 us edges
+     - 19.7
+     -
+     - 29.3
+     - 30 mV
+     - extracted core
+   * - settling after a supply edge
+     - to 1 % of final
+     - 16.7
+     -
+     - 29.6
+     - 100 us
+     - extracted core
+   * - loop gain
+     - return ratio of the self-biased loop
+     - 0.639
+     -
+     - 0.646
+     - 0.8
+     - extracted core
+   * - noise at 10 Hz
+     - vref, .noise, code 16
+     - 24.8
+     -
+     - 28.1
+     - 10 uV/rtHz (stretch, missed)
+     - extracted core
+   * - model agreement
+     - best code, -40 to 125 C
+     - 0.153
+     - 0.173
+     - 0.191
+     - 2 mV
+     - model against extracted core
+   * - Q1 to Q2 density ratio
+     - fitted dVBE at equal currents, 27 C
+     - 4.064
+     - 4.066
+     - 4.068
+     - 3.8 to 4.2
+     - model fit, extracted core
+
+The core alone (``signoff run signoff/pucbandgap_core.toml``) passes DRC, LVS and
+extraction, reads 1.2056 to 1.2120 V at code 16 and covers 19576 um2.
+
+Trim
+----
+
+VREF rises by about 2.2 mV for each step of the trim code, and the code also sets the
+temperature slope: codes below the best one leave VREF falling with temperature, codes
+above it rising. Code 16 is the untrimmed default.
+
+You can trim in one of two ways:
+
+#. Best trim. Measure VREF at each code over temperature and keep the code with the
+   smallest box tempco. This is what the benches do. It gives 20.5 to 21.4 ppm/C at
+   the corners, with code 18 at tt, ss_cold and ff_hot and code 19 at ss_3v0_low.
+#. Single trim at 27 C. Measure VREF at 27 C and set the code whose VREF is nearest
+   1.2162 V, the model's VREF at the best code at tt (the circuit reads 1.2163 V
+   there). Over 1000 model draws at tt this keeps every part under 60 ppm/C (worst
+   54.2, median 25.0 ppm/C) and VREF within a sigma of 0.66 mV, but 19 % of the parts
+   exceed 30 ppm/C (doc/records.rst).
+
+VREF after best trim spreads with the pair offset, which the trim can't remove. Over
+200 mismatch samples at tt on the schematic netlists (``signoff sim
+signoff/pucbandgap.toml tempco --corner tt --samples 200``, outside CI) it lay within
+1.1916 to 1.2427 V with a sigma of 9.66 mV, at best codes 11 to 24. The model's 1000
+draws give 4.78 mV and codes 13 to 25. The records page compares the two.
+
+Supply edges and start-up
+-------------------------
+
+A 2.5 V supply edge of 1 us in either direction moves VREF by at most 29.3 mV (at ss,
+3.0 V, low resistors and capacitors, 125 C), and VREF is back within 1 % in at most
+30 us. The 7.2 pF MIM filter across R2 and a 9 pF gate capacitor from vp to vdd hold
+the loop through the edge.
+
+The start-up circuit injects current into vp and vpc until a replica of MN2 senses the
+loop running, then turns itself off. After a 10 us supply ramp from 0 V, VREF settles
+within 1 % in at most 81.3 us (ss_cold, 125 C). Do not load vref until then.
+
+Load on vref
+------------
+
+vref is the top of R2, driven by a cascoded current of about 0.5 uA, so its source
+impedance is about R2, near 1 MOhm. A DC load of 2 nA moves VREF by about 2 mV. Connect
+vref to MOS gates only, and buffer it for anything else. The benches load it with the
+gate of a 20/2 um nfet and 0.5 pF. The filter capacitor and R2 set a pole near 20 kHz,
+and a larger capacitance on vref lowers it further and lengthens the start-up.
+
+PTAT outputs
+------------
+
+iptat1 and iptat2 are cascoded copies of I1. They are about 1.06 uA at 27 C at tt and
+rise with absolute temperature. They need about 0.6 V between vdd and the pin to stay
+within 0.5 % of their current. The benches load each with a diode-connected 2/4 um
+nfet.
+
+Model
+-----
+
+model/pucbandgap.va is a behavioural model for OpenVAF with the IP's own ports. Its
+VREF is VBE2(T) + k3 (R2 / R1)(dVBE(T) + Vos(T)), with R2 / R1 taken from the trim pins,
+and its PTAT outputs are I1(T) times their mirror ratios. The supply enters VREF only
+through a fitted line-regulation term, so the model does not show start-up, dropout or
+supply edges. ``scripts/model_fit.tcl`` fits a card at a corner from block runs of the
+extracted core (``signoff sim signoff/pucbandgap.toml model_fit --corner CORNER`` leaves
+pucbandgap_fit.mod in its run folder). To use the model:
+
+::
+
+    openvaf model/pucbandgap.va -o pucbandgap.osdi
+
+    .include pucbandgap_fit.mod
+    Nref vdd 0 vref iptat1 iptat2 trim4 trim3 trim2 trim1 trim0 pucbandgap_fit
+    .control
+    pre_osdi /full/path/pucbandgap.osdi
+    ...
+
+The path after pre_osdi must be unquoted and free of spaces.
+
+Plots
+-----
+
+Each plot names in its caption the command that made it. ``make plots`` draws them
+from the last ``signoff run signoff/pucbandgap.toml`` and the draws of ``make records``.
+
+.. figure:: vref_temperature.png
+
+   VREF against temperature at the best code at each corner (extracted core).
+
+.. figure:: vref_supply.png
+
+   Change of VREF against supply at 27 C, codes 0, 16 and 31 (extracted core).
+
+.. figure:: psr_frequency.png
+
+   Supply rejection against frequency at 3.3 V, code 16 (extracted core).
+
+.. figure:: startup.png
+
+   Start-up after a 10 us supply ramp at tt at both temperature ends, and at the
+   slowest corner (extracted core).
+
+.. figure:: vref_code.png
+
+   VREF at 27 C against trim code at each corner (extracted core).
+
+.. figure:: tempco_histogram.png
+
+   Tempco after best trim over 1000 mismatch draws at tt (model).
+
+.. figure:: core_layout.png
+
+   The drawn core.

@@ -32,15 +32,23 @@ loop through a replica of MN2 over its own pnp unit and pulls vp and vpc low unt
 loop runs. The core is drawn in Magic and extracted for sign-off, and the bias, start-up
 and trim blocks are simulated as schematics.
 
+The IP has no digital logic. The trim pins are static levels and the five inverters
+that drive the trim switches are transistors in every bench, so there is no logic
+bench, reset test or OpenROAD flow. A Verilog-A model for OpenVAF
+(model/pucbandgap.va), fitted at each corner from block runs of the extracted core,
+carries the records that are too long for CI. doc/datasheet.rst is the user guide, and
+doc/records.rst keeps the model's records.
+
 ## Results
 
 The figures come from `signoff run signoff/pucbandgap.toml` and `signoff run
-signoff/pucbandgap_core.toml` of 2026-12-25 on commit e5d3ea1, simulated with ngspice.
-In both runs the core is the netlist that Magic extracted from its layout
+signoff/pucbandgap_core.toml` in CI (`bash .ci/run` on a clean clone) of commit
+ee1642a on 2026-12-25, simulated with ngspice. Both configurations end in SIGNOFF
+PASS. In both runs the core is the netlist that Magic extracted from its layout
 (capacitance only), and the bias, start-up and trim blocks are their schematic
-netlists. signoff's own table marks the rows of the whole circuit as schematic
-(see `signoff/pending`). The worst corner is the one where the figure is closest to
-its limit. The corners are tt, ss_cold and ff_hot of the specification and ss_3v0_low
+netlists. signoff's own table marks the rows of the whole circuit as schematic (see
+`signoff/pending`). The worst corner is the one where the figure is closest to its
+limit. The corners are tt, ss_cold and ff_hot of the specification and ss_3v0_low
 (ss, 3.0 V, -40 C, res and cap low), a crossing kept as a corner.
 
 | row | figure | worst at | limit | status | netlist |
@@ -53,7 +61,7 @@ its limit. The corners are tt, ss_cold and ff_hot of the specification and ss_3v
 | psr_1khz | 55.9 dB | ff_hot, 3.3 V | 40 dB | met | extracted core |
 | supply_current | 5.77 uA | tt, 5 V, 27 C | 10 uA | met | extracted core |
 | startup | 81.3 us | ss_cold, 125 C | 100 us | met | extracted core |
-| model_agreement | none | | 2 mV | pending, no model yet | |
+| model_agreement | 0.191 mV | ss_cold | 2 mV | met | model/pucbandgap.va against the extracted core |
 | function_typical | 1.057 uA | tt | 0.9 to 1.1 uA | met | extracted core |
 | function_corners | 0.747 uA | ss_cold | 0.6 to 1.7 uA | met | extracted core |
 | loop_gain | 0.646 | ss_cold | 0.8 | met | extracted core |
@@ -62,19 +70,21 @@ its limit. The corners are tt, ss_cold and ff_hot of the specification and ss_3v
 | supply_step (own) | 29.6 us | ss_cold, 125 C | 100 us | met | extracted core |
 | supply_edge (own) | 29.3 mV | ss_3v0_low, 125 C | 30 mV | met | extracted core |
 | vref_spread (own) | 7.3 mV sigma | tt, 30 samples | 15 mV | met | extracted core |
+| pnp_ratio (own) | 4.068 | ss_cold | 3.8 to 4.2 | met | model fit of the extracted core |
 | core_vref | 1.2056 V | ff_hot | 1.10 to 1.30 V | met | extracted core |
 | core area | 19576 um2 | | 20000 um2 (plan's budget) | met | layout |
 
 The core configuration also passes DRC (KLayout and Magic), LVS and extraction, and its
-planted layout fault fails LVS. The trim search picks code 18 at tt, ss_cold and ff_hot
-and 19 at ss_3v0_low. Over 200 mismatch samples at tt (run once outside CI, see the
-design notes) the tempco after trim stays within 17.5 to 23.1 ppm/C and VREF after
-trim has a sigma of 9.7 mV. A 2.5 V supply edge of 1 us moves VREF by at most 29.3 mV
-and it settles within 30 us.
+planted layout fault fails LVS. Of the two circuit faults, the start-up fault leaves no
+settle time, and the model fault (a dummy pnp drawn into Q1) reads pnp_ratio 5.09 to
+5.10 at every corner. The trim search picks code 18 at tt, ss_cold and ff_hot and 19
+at ss_3v0_low, and the model's own search agrees except at ff_hot (19), where the two
+codes lie 0.3 ppm/C apart. doc/datasheet.rst gives every figure with its conditions,
+and doc/records.rst the model's sweeps over all codes and 1000 mismatch draws.
 
-Everything that is not built or met yet is listed in `signoff/pending`, which CI
-prints: the Verilog-A model and its circuit fault, the noise stretch figure, the
-start-up release point and the table's netlist label.
+Everything that is not met yet is listed in `signoff/pending`, which CI prints: the
+noise stretch figure, the start-up release point, the table's netlist label and the
+dVBE band of design review finding R6, whose test stays as a listed miss.
 
 ## Ports
 
@@ -92,22 +102,28 @@ more positive temperature slope.
 ## Running it
 
 You need the EDA tools of this machine on PATH (ngspice, xschem, magic, netgen,
-klayout), the SKY130 kit under
-`$PDK_ROOT/sky130A`, Tcl with tcltest, GNU make, and `signoff`. `signoff` is the
-project's sign-off tool and is required: only a run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+klayout, openvaf), the SKY130 kit under `$PDK_ROOT/sky130A`, Tcl with tcltest, GNU
+make, and `signoff`. `signoff` is the project's sign-off tool and is required: only a
+run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list.
 
 From the project's root, the main job builds the netlists and the core layout, and
 prints the sign-off tables of the whole circuit and of the drawn core:
 
     make signoff
 
-and the tests of the trim search and the noise check run with:
+and the tests of the trim search, the noise check, the model's fit and the model's
+runs, then the listed misses, run with:
 
     make test
 
+Outside CI, `make records` fits the model at each corner and from 30 mismatch samples
+and runs its records into build/records/ (about 10 minutes), and `make plots` draws the
+datasheet's plots into doc/ from the last whole sign-off run and those records. `make
+plots` installs gnuplot when it is missing.
+
 `bash .ci/run` installs the missing system packages, runs both with an empty home
-folder and prints `signoff/pending`. On a clean clone with 8 cores it took 10 min 49 s,
+folder and prints `signoff/pending`. On a clean clone with 8 cores it took 17 min 04 s,
 most of it in the whole-circuit sign-off. While you work on one bench,
 `signoff sim signoff/pucbandgap.toml BENCH --corner tt` runs it alone.
 
@@ -121,7 +137,7 @@ most of it in the whole-circuit sign-off. While you work on one bench,
 | benches/ | ngspice decks, one per bench |
 | model/ | the Verilog-A model for OpenVAF |
 | scripts/ | the trim search, the noise check, the model's fit, bench and records, and the plots, in Tcl |
-| tests/ | tcltest tests, their cases and the planted faults |
+| tests/ | tcltest tests, their cases, the listed misses (tests/misses/) and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | a configuration with the crossing corners, for runs by hand outside CI |
 | doc/ | the datasheet with its plots, the model's records, design notes and the design review table |
