@@ -232,10 +232,11 @@ You can trim in one of two ways:
    exceed 30 ppm/C (doc/records.rst).
 
 VREF after best trim spreads with the pair offset, which the trim can't remove. Over
-200 mismatch samples at tt on the schematic netlists (``signoff sim
-signoff/pucbandgap.toml tempco --corner tt --samples 200``, outside CI) it lay within
-1.1916 to 1.2427 V with a sigma of 9.66 mV, at best codes 11 to 24. The model's 1000
-draws give 4.78 mV and codes 13 to 25. The records page compares the two.
+200 mismatch samples at tt on the extracted core (``signoff sim signoff/pucbandgap.toml
+tempco --corner tt --samples 200`` on commit ee1642a, outside CI) it lay within 1.1927
+to 1.2449 V with a sigma of 9.24 mV, at best codes 12 to 25, and the tempco after trim
+within 18.6 to 24.8 ppm/C. The model's 1000 draws give a sigma of only 4.78 mV, and the
+records page explains the gap.
 
 Supply edges and start-up
 -------------------------
@@ -294,6 +295,8 @@ Plots
 
 Each plot names in its caption the command that made it. ``make plots`` draws them
 from the last ``signoff run signoff/pucbandgap.toml`` and the draws of ``make records``.
+The plots below come from the CI run of commit ee1642a and from ``make records`` on the
+same commit.
 
 .. figure:: vref_temperature.png
 

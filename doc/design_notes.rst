@@ -244,7 +244,10 @@ The tempco bench was run once with 200 samples on the final circuit, outside CI
 schematic netlists, which give the same DC figures as the extracted core because the
 extraction adds capacitance only). The tempco after trim lies within 17.46 to
 23.10 ppm/C (mean 20.18 ppm/C), at best codes 11 to 24. VREF after that trim lies within
-1.1916 to 1.2427 V with a sigma of 9.66 mV, against 35 mV on the first circuit.
+1.1916 to 1.2427 V with a sigma of 9.66 mV, against 35 mV on the first circuit. The
+same run on the extracted core (commit ee1642a), whose devices draw other random
+numbers, gave 18.55 to 24.76 ppm/C at best codes 12 to 25, and VREF after trim within
+1.1927 to 1.2449 V with a sigma of 9.24 mV.
 
 With the stacked mirror, the split of headroom between the mirror and its cascodes
 moved with the bias feed MPS and MPN. At 3/6 um they fed about four unit currents into

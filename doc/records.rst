@@ -93,33 +93,32 @@ row. The untrimmed VREF at code 16 has a sigma of 6.22 mV over the draws.
 Model against transistors
 -------------------------
 
-The transistor figures come from the 200-sample tempco run at tt, made once outside CI
-before the model was built (``signoff sim signoff/pucbandgap.toml tempco --corner tt
---samples 200``, on the schematic netlists, see the design notes), and from the
-30-sample vref_spread row of ``signoff run signoff/pucbandgap.toml`` on the extracted
-core. The schematic and the extracted core draw other random numbers for the same
-sample, because their devices come in another order: over the same 30 samples,
-vref_spread reads 7.26 mV on the extracted core and 10.3 mV on the schematic.
+Two transistor runs are compared, both of the tempco bench at tt with signoff's
+fixed-seed samples, outside CI: the 200-sample run on the schematic netlists made before
+the model was built (see the design notes), and a 200-sample run on the extracted core
+made for this comparison (``signoff sim signoff/pucbandgap.toml tempco --corner tt
+--samples 200`` on commit ee1642a). The schematic and the extracted core draw other
+random numbers for the same sample, because their devices come in another order.
 
-=========================================  ===============  =======================
-figure                                     model, 1000      transistors
-=========================================  ===============  =======================
-tempco after best trim                     19.9 to 22.3     17.5 to 23.1 ppm/C (200)
-best codes                                 13 to 25         11 to 24 (200)
-sigma of VREF after best trim              4.78 mV          9.66 mV (200)
-sigma of untrimmed VREF at code 16         6.22 mV          7.26 mV (30, extracted)
-=========================================  ===============  =======================
+=========================================  ===============  ===============  ===============
+figure                                     model, 1000      extracted, 200   schematic, 200
+=========================================  ===============  ===============  ===============
+tempco after best trim (ppm/C)             19.9 to 22.3     18.6 to 24.8     17.5 to 23.1
+best codes                                 13 to 25         12 to 25         11 to 24
+sigma of VREF after best trim              4.78 mV          9.24 mV          9.66 mV
+sigma of untrimmed VREF at code 16, 27 C   6.22 mV          7.97 mV
+=========================================  ===============  ===============  ===============
 
 The model gets the tempco after trim and the spread of codes about right, but gives
-half the spread of VREF after trim. After a trim to the flattest code, a constant pair
-offset moves VREF by K times itself (K = 14.8), while the mirror, resistor and pnp
-groups are mostly trimmed out, so the model's 4.78 mV is almost all mm_vos. The gap has
-two candidate causes that were not separated: the schematic's own draws, which gave a
-larger spread than the extracted core's in vref_spread, and terms that the model leaves
-out, such as the offset's drift with temperature in each sample and the correlation
-between groups (an MP2 mismatch moves both I2 and the pair offset). Until a sample run
-of the tempco bench on the extracted core is made, use the transistor figure for VREF
-after trim, and the model for the tempco and the code spread.
+four fifths of the untrimmed spread and half the spread of VREF after trim. After a trim
+to the flattest code, a constant pair offset moves VREF by K times itself (K = 14.8),
+while the mirror, resistor and pnp groups are mostly trimmed out, so the model's
+4.78 mV is almost all mm_vos. Both transistor runs agree on about 9.3 to 9.7 mV, so the
+gap is not the schematic's draws. It must come from terms that the model leaves out,
+such as the offset's own drift with temperature in each sample and the correlation
+between groups (an MP2 mismatch moves both I2 and the pair offset). Neither was
+measured separately. Use the transistor figures for VREF after trim, and the model for
+the tempco and the code spread.
 
 Failures
 --------
