@@ -30,7 +30,7 @@ layout:
 # run the tests, then check that each listed miss still runs and still misses
 test:
 	tclsh tests/all.tcl
-	tclsh tests/misses.tcl
+	tclsh tests/all.tcl misses
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

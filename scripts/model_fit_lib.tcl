@@ -819,24 +819,11 @@ proc modelfit::write_card {path params} {
     close $channel
 }
 
-# Run ngspice on a deck
+# Run ngspice on a deck, without the last run's outputs
 # Returns the run time in seconds.
 proc modelfit::simulate {deck log outputs} {
     file delete {*}$outputs $log
-    set start [clock milliseconds]
-    set status [catch {exec -ignorestderr stdbuf -oL ngspice -b $deck >& $log} output options]
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "ngspice exited with [lindex $code 2] on [file tail $deck]; see $log"
-        }
-        error "ngspice did not run: $output"
-    }
-    set errors [tempco::log_errors $log]
-    if {[llength $errors]} {
-        error "ngspice reported [lindex $errors 0]; see $log"
-    }
-    expr {([clock milliseconds] - $start) / 1000.0}
+    tempco::ngspice $deck $log
 }
 
 proc modelfit::write_deck {path text} {

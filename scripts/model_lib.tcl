@@ -183,6 +183,18 @@ proc model::sweep {header card osdi codes folder name} {
     return [tempco::measure_run [tempco::read_run $data] $codes]
 }
 
+# Mean and sample sigma of a list
+proc model::mean_sigma {values} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {$count > 1 ? sqrt($sum / ($count - 1)) : 0.0}]
+    return [list $mean $sigma]
+}
+
 # Draw one standard normal pair
 proc model::normal_pair {} {
     set u1 [expr {1.0 - rand()}]

@@ -23,17 +23,6 @@ proc write_file {path text} {
     close $channel
 }
 
-proc mean_sigma {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    set sigma [expr {$count > 1 ? sqrt($sum / ($count - 1)) : 0.0}]
-    return [list $mean $sigma]
-}
-
 # Read the arguments
 set seed 1
 set count 1000
@@ -155,14 +144,14 @@ foreach trim {best trim} {
     set tempcos [lmap figure $figures {dict get $figure ${trim}_tc}]
     set vrefs [lmap figure $figures {dict get $figure ${trim}_vref}]
     set codes [lmap figure $figures {dict get $figure ${trim}_code}]
-    lassign [mean_sigma $vrefs] mean sigma
+    lassign [model::mean_sigma $vrefs] mean sigma
     set column {}
     foreach limit {60 100} {
         set pass [llength [lsearch -all -exact [lmap value $tempcos {expr {$value <= $limit}}] 1]]
         lappend column [format "%.1f %%" [expr {100.0 * $pass / $count}]]
     }
     lappend column [format %.2f [tcl::mathfunc::max {*}$tempcos]] \
-        [format %.2f [lindex [mean_sigma $tempcos] 0]] \
+        [format %.2f [lindex [model::mean_sigma $tempcos] 0]] \
         [format %.6f $mean] [format %.3f [expr {$sigma * 1e3}]] \
         "[tcl::mathfunc::min {*}$codes] to [tcl::mathfunc::max {*}$codes]" \
         [llength [lsearch -all -regexp $codes {^(0|31)$}]]

@@ -1,5 +1,8 @@
 # pucbandgap mismatch sigmas from the fit's samples
 
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model_lib.tcl]
+
 proc fail {message} {
     puts stderr "records_sigmas failed: $message"
     exit 1
@@ -9,12 +12,7 @@ proc fail {message} {
 # Each deck of a sample draws its own mismatch, because the devices come in another order,
 # so every figure below is read within one deck and one core.
 proc room_row {path columns {code ""}} {
-    if {![file exists $path]} {
-        error "no block output at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [tempco::read_text $path "block output"]
     set found ""
     set number 0
     foreach line [split $text \n] {
@@ -43,16 +41,6 @@ proc room_row {path columns {code ""}} {
         error "$path has no row at 27 C[expr {$code eq "" ? "" : " for code $code"}]"
     }
     return $found
-}
-
-proc mean_sigma {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
 }
 
 if {[llength $argv] != 2} {
@@ -95,10 +83,10 @@ puts "records_sigmas: read [llength $samples] samples from $folder"
 # One 2-unit mirror output against another has sigma(ln) = sqrt(2) s, with s for one
 # 2-unit output. I3 (one unit) against I1 (two) is sqrt(3) s, and I2 + I3 (two single
 # units) or a PTAT copy against I1 is sqrt(2) s.
-lassign [mean_sigma $offsets] - vos_sigma
-lassign [mean_sigma $copies] - copy_sigma
-lassign [mean_sigma $ratios] ratio_mean ratio_sigma
-lassign [mean_sigma $densities] density_mean density_sigma
+lassign [model::mean_sigma $offsets] - vos_sigma
+lassign [model::mean_sigma $copies] - copy_sigma
+lassign [model::mean_sigma $ratios] ratio_mean ratio_sigma
+lassign [model::mean_sigma $densities] density_mean density_sigma
 set unit [expr {$copy_sigma / sqrt(2.0)}]
 set sigmas [dict create \
     mm_vos [format %.4g $vos_sigma] \

@@ -85,6 +85,25 @@ proc tempco::deck {header netlist top guesses data} {
     return [join $lines \n]\n
 }
 
+# Run ngspice on a deck
+# Fails on a non-zero exit or an error in the log, and returns the run time in seconds.
+proc tempco::ngspice {deck log} {
+    set start [clock milliseconds]
+    set status [catch {exec -ignorestderr stdbuf -oL ngspice -b $deck >& $log} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "ngspice exited with [lindex $code 2] on [file tail $deck]; see $log"
+        }
+        error "ngspice did not run: $output"
+    }
+    set errors [tempco::log_errors $log]
+    if {[llength $errors]} {
+        error "ngspice reported [lindex $errors 0]; see $log"
+    }
+    expr {([clock milliseconds] - $start) / 1000.0}
+}
+
 # Run the trim search in a folder
 # Returns the path of its output.
 proc tempco::search {folder header netlist root} {
@@ -105,20 +124,7 @@ proc tempco::search {folder header netlist root} {
     # Run ngspice
     set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "this corner"}]
     puts "tempco: ngspice sweeps $codes codes at $corner"
-    set start [clock milliseconds]
-    set status [catch {exec -ignorestderr stdbuf -oL ngspice -b $deck >& $log} output options]
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "ngspice exited with [lindex $code 2]; see $log"
-        }
-        error "ngspice did not run: $output"
-    }
-    set errors [tempco::log_errors $log]
-    if {[llength $errors]} {
-        error "ngspice reported [lindex $errors 0]; see $log"
-    }
+    set seconds [tempco::ngspice $deck $log]
     puts [format "tempco: ngspice finished in %.1f s" $seconds]
     return $data
 }
