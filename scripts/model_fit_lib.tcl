@@ -565,27 +565,9 @@ proc modelfit::pnp_deck {header netlist data currents} {
 # Returns the rows as lists of doubles. Lines starting with # are the header of a
 # stored case.
 proc modelfit::read_block {path columns labels} {
-    set text [tempco::read_text $path "block output"]
     set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq "" || [string index [string trimleft $line] 0] eq "#"} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $columns} {
-            error "$path line $number has [llength $fields] columns, expected $columns ($labels)"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
-                error "$path line $number holds \"$field\", which is not a number"
-            }
-        }
+    foreach {number fields} [tempco::read_rows $path $columns $labels "block output" 1] {
         lappend rows [lmap field $fields {expr {double($field)}}]
-    }
-    if {[llength $rows] == 0} {
-        error "block output $path holds no data"
     }
     return $rows
 }

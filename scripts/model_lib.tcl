@@ -276,24 +276,9 @@ proc model::draws_deck {header card osdi draws data} {
 # Read the mismatch output
 # Each draw comes back as a tempco run, a dict of code to rows of temperature, VREF and I1.
 proc model::read_draws {path count} {
-    set text [tempco::read_text $path "ngspice output"]
     set width [expr {2 + 2 * $tempco::codes}]
     set rows [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
-            error "$path line $number has [llength $fields] columns, expected $width (temperature, draw, VREF and I1 of each code)"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
-                error "$path line $number holds \"$field\", which is not a number"
-            }
-        }
+    foreach {number fields} [tempco::read_rows $path $width "temperature, draw, VREF and I1 of each code" "ngspice output"] {
         set draw [lindex $fields 1]
         if {$draw != round($draw) || $draw < 0 || $draw >= $count} {
             error "$path line $number names draw $draw, outside 0 to [expr {$count - 1}]"

@@ -12,23 +12,8 @@ proc fail {message} {
 # Each deck of a sample draws its own mismatch, because the devices come in another order,
 # so every figure below is read within one deck and one core.
 proc room_row {path columns {code ""}} {
-    set text [tempco::read_text $path "block output"]
     set found ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $columns} {
-            error "$path line $number has [llength $fields] columns, expected $columns"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
-                error "$path line $number holds \"$field\", which is not a number"
-            }
-        }
+    foreach {number fields} [tempco::read_rows $path $columns "" "block output"] {
         if {abs([lindex $fields 0] - 27.0) > 1e-6} {
             continue
         }

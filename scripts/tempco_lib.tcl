@@ -129,36 +129,47 @@ proc tempco::search {folder header netlist root} {
     return $data
 }
 
-# Read the search output
-# Each row holds temperature, code, VREF and the I1 sense current.
-proc tempco::read_run {path} {
-    set text [tempco::read_text $path "ngspice output"]
-    set run [dict create]
+# Read the number rows of a simulator output
+# Every row must hold exactly columns numbers; labels names them in the error. With
+# comments set, lines that begin with # are skipped. Returns line numbers and rows, in pairs.
+proc tempco::read_rows {path columns labels what {comments 0}} {
+    set text [tempco::read_text $path $what]
+    set rows {}
     set number 0
     foreach line [split $text \n] {
         incr number
-        # Skip blank lines and the header of a stored test case
-        if {[string trim $line] eq "" || [string index [string trimleft $line] 0] eq "#"} {
+        if {[string trim $line] eq "" || ($comments && [string index [string trimleft $line] 0] eq "#")} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4} {
-            error "$path line $number has [llength $fields] columns, expected 4 (temperature, code, VREF, I1)"
+        if {[llength $fields] != $columns} {
+            error "$path line $number has [llength $fields] columns, expected $columns[expr {$labels eq "" ? "" : " ($labels)"}]"
         }
         foreach field $fields {
             if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
                 error "$path line $number holds \"$field\", which is not a number"
             }
         }
+        lappend rows $number $fields
+    }
+    if {[llength $rows] == 0} {
+        error "$what $path holds no data"
+    }
+    return $rows
+}
+
+# Read the search output
+# Each row holds temperature, code, VREF and the I1 sense current.
+proc tempco::read_run {path} {
+    set run [dict create]
+    # Stored test cases open with a header
+    foreach {number fields} [tempco::read_rows $path 4 "temperature, code, VREF, I1" "ngspice output" 1] {
         lassign $fields temp code vref current
         if {$code != round($code) || $code < 0 || $code > 31} {
             error "$path line $number names code $code, outside 0 to 31"
         }
         set code [expr {int(round($code))}]
         dict lappend run $code [list [expr {double($temp)}] [expr {double($vref)}] [expr {double($current)}]]
-    }
-    if {[dict size $run] == 0} {
-        error "ngspice output $path holds no data"
     }
 
     # Sort each code by temperature
