@@ -44,8 +44,8 @@ doc/records.rst keeps the model's records.
 The figures come from `signoff run signoff/pucbandgap.toml` and `signoff run
 signoff/pucbandgap_core.toml` in CI (`bash .ci/run` on a clean clone) of commit
 ee1642a on 2026-12-25, simulated with ngspice. Both configurations end in SIGNOFF
-PASS. CI on commit 0a1ffff, which only shares code between the scripts, gave the same
-values.csv. In both runs the core is the netlist that Magic extracted from its layout
+PASS. CI on commits 0a1ffff and 0f6589d, which only share code between the scripts,
+gave the same values.csv. In both runs the core is the netlist that Magic extracted from its layout
 (capacitance only), and the bias, start-up and trim blocks are their schematic
 netlists. signoff's own table marks the rows of the whole circuit as schematic (see
 `signoff/pending`). The worst corner is the one where the figure is closest to its
@@ -124,7 +124,7 @@ datasheet's plots into doc/ from the last whole sign-off run and those records. 
 plots` installs gnuplot when it is missing.
 
 `bash .ci/run` installs the missing system packages, runs both with an empty home
-folder and prints `signoff/pending`. On a clean clone with 8 cores it took 15 min 55 s (commit 0a1ffff),
+folder and prints `signoff/pending`. On a clean clone with 8 cores it took 14 min 44 s (commit 0f6589d),
 most of it in the whole-circuit sign-off. While you work on one bench,
 `signoff sim signoff/pucbandgap.toml BENCH --corner tt` runs it alone.
 
