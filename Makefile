@@ -22,10 +22,13 @@ build/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-# draw the core with Magic; the script writes build/layout/pucbandgap_core.gds
-layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pucbandgap_core.tcl
-	@test -s build/layout/pucbandgap_core.gds || { echo "magic wrote no core layout"; exit 1; }
+# draw every block with Magic; each script writes build/layout/BLOCK.gds
+layout: $(CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "magic wrote no layout for $*"; exit 1; }
 
 # run the tests, then check that each listed miss still runs and still misses
 test:

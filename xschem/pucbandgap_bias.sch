@@ -63,7 +63,3 @@ C {devices/lab_pin.sym} 820 670 0 0 {name=l34 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 780 700 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 730 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {one pnp unit under the vnc diode} 860 680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 500 0 0 {name=CWvnc m=1 value=20f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1200 470 0 0 {name=l37 sig_type=std_logic lab=vnc}
-C {devices/lab_pin.sym} 1200 530 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {estimated wire load} 1240 480 0 0 0.2 0.2 {}
