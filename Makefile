@@ -11,8 +11,8 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# regenerate the core schematic from its writer
-xschem/pucbandgap_core.sch: xschem/pucbandgap_core.tcl
+# regenerate the written schematics from their writers
+xschem/pucbandgap_core.sch xschem/pucbandgap_startup.sch: xschem/%.sch: xschem/%.tcl xschem/schematic.tcl
 	tclsh $<
 
 # netlist one leaf cell; xschem wants its folder under HOME

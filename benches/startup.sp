@@ -22,7 +22,7 @@ xload1 load1 load1 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4
 vsense2 iptat2 load2 0
 xload2 load2 load2 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4
 
-.save v(vdd) v(vref) i(vsense1)
+.save v(vdd) v(vref) i(vsense1) i(vsense2) v(xdut.xstartup.s) v(xdut.xstartup.ns)
 
 .control
 set num_threads=1
@@ -38,12 +38,40 @@ let outside = (v(vref) gt final * 1.01) or (v(vref) lt final * 0.99)
 let settle = vecmax(time * outside) * 1e6
 echo "vref at 400 us $&vref_end V, I1 $&i1_end A"
 
-* the figure stands only for a running loop in range
+* the figures stand only for a running loop in range
 if (i1_end > 0.5e-6) and (vref_end > 1.10) and (vref_end < 1.30)
   echo "settle_us = $&settle"
 else
   echo "settle_us = failed"
 end
+
+* peaks against final values
+meas tran vref_peak max v(vref)
+meas tran iptat1_final avg i(vsense1) from=350u to=400u
+meas tran iptat2_final avg i(vsense2) from=350u to=400u
+meas tran iptat1_max max i(vsense1)
+meas tran iptat2_max max i(vsense2)
+let iptat1_peak = iptat1_max / iptat1_final
+let iptat2_peak = iptat2_max / iptat2_final
+if (i1_end > 0.5e-6) and (vref_end > 1.10) and (vref_end < 1.30)
+  echo "vref_peak = $&vref_peak"
+  echo "iptat_peak = $&iptat1_peak"
+  echo "iptat_peak = $&iptat2_peak"
+else
+  echo "vref_peak = failed"
+  echo "iptat_peak = failed"
+end
+
+* release: last time the injectors' gate drive stands above half its peak
+let drive = v(xdut.xstartup.s) - v(xdut.xstartup.ns)
+let drive_peak = vecmax(drive)
+let above = drive gt (drive_peak / 2)
+let release_time = vecmax(time * above)
+meas tran i1_release find i(vsense1) at=$&release_time
+let release_pct = 100 * i1_release / iptat1_final
+let release_us = release_time * 1e6
+echo "injector drive peak $&drive_peak V, released at $&release_us us"
+echo "release_pct = $&release_pct"
 
 * write the curve for the datasheet on a 1 us grid
 * The run holds about 4000 adaptive points, so both nodes are interpolated onto a plot of their own.

@@ -63,3 +63,15 @@ C {devices/lab_pin.sym} 820 670 0 0 {name=l34 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 780 700 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 730 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {one pnp unit under the vnc diode} 860 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 100 0 0 {name=DMPa W=5 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 70 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 130 0 0 {name=l38 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 100 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {mirror row end} 1260 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 100 0 0 {name=DMPb W=5 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 70 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 130 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 100 0 0 {name=l43 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 100 0 0 {name=l44 sig_type=std_logic lab=vdd}
+T {mirror row end} 1660 80 0 0 0.2 0.2 {}

@@ -1,0 +1,68 @@
+# pucbandgap trim inverters
+
+# Size the inverters
+set pmos [list w 1.68 l 0.5 nf 1 topc 0 botc 1]
+set nmos [list w 0.84 l 4 nf 1 topc 0 botc 1]
+set bits {4 3 2 1 0}
+
+# Set the floor plan (um)
+set margin 0.5
+set edge 1.0
+set channel 1.2
+set wire_w 0.3
+
+source [file join [file dirname [info script]] draw.tcl]
+begin_cell pucbandgap_trim
+
+# Place one column per bit, NMOS below and PMOS above, turned so that the
+# gate bars sit on the left and line up
+# The PMOS rings abut, so every PMOS after the first leaves out the contacts of
+# its shared left side (gbc before turning). The NMOS rings keep the PMOS pitch
+# and stand apart with full contacts.
+set x $margin
+foreach bit $bits {
+    set shared {}
+    if {$bit != [lindex $bits 0]} {
+        set shared {gbc 0}
+    }
+    place MN$bit nfet_g5v0d10v5 [concat $nmos viagr 100] $x $edge 1          ;# bit $bit pull-down
+    set row_y [expr {[ring MN$bit top] + $channel}]
+    place MP$bit pfet_g5v0d10v5 [concat $pmos viagl 90 $shared] $x $row_y 1 ;# bit $bit pull-up
+    set x [ring MP$bit right]
+}
+set vss_y [ring MN[lindex $bits 0] bottom]
+set vdd_y [ring MP[lindex $bits 0] top]
+set width [grid [expr {$x + $margin}]]
+set height [grid [expr {$vdd_y + $edge}]]
+puts [format "layout: trim %.2f x %.2f um" $width $height]
+
+# Tie the sources to the rings on local interconnect
+foreach bit $bits {
+    rect locali [gate MN$bit left] [ring MN$bit bottom] [gate MN$bit right] [strip MN$bit 0]
+    rect locali [gate MP$bit left] [strip MP$bit 1] [gate MP$bit right] [ring MP$bit top]
+}
+
+# Run the vss and vdd rails along the outer ring sides
+rect metal1 [expr {$margin - 0.145}] [expr {$vss_y - 0.4}] [expr {$x + 0.145}] [expr {$vss_y + 0.145}]
+rect metal1 [expr {$margin - 0.145}] [expr {$vdd_y - 0.145}] [expr {$x + 0.145}] [expr {$vdd_y + 0.4}]
+
+# Run each input up to both gate bars and each output from both drains to the top
+foreach bit $bits {
+    set in_x [bar MP$bit]
+    set out_x [expr {([gate MN$bit left] + [gate MN$bit right]) / 2.0}]
+    set n_mid [expr {([gate MN$bit bottom] + [gate MN$bit top]) / 2.0}]
+    set p_mid [expr {([gate MP$bit bottom] + [gate MP$bit top]) / 2.0}]
+    via via1 $in_x $n_mid 0 [expr {[gate MN$bit top] - [gate MN$bit bottom] - 0.6}]
+    via via1 $in_x $p_mid
+    wire metal2 $in_x 0 $in_x [expr {$p_mid + 0.18}] $wire_w
+    via via1 $out_x [strip MN$bit 1]
+    via via1 $out_x [strip MP$bit 0]
+    wire metal2 $out_x [expr {[strip MN$bit 1] - 0.18}] $out_x $height $wire_w
+    lappend inputs trim$bit metal2 $in_x 0.3
+    lappend outputs b$bit metal2 $out_x [expr {$height - 0.3}]
+}
+
+# Label every port on metal, in the subcircuit's order
+label_ports [concat [list vdd metal1 $margin $vdd_y vss metal1 $margin $vss_y] $inputs $outputs]
+finish_cell pucbandgap_trim
+quit -noprompt
