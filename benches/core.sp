@@ -1,4 +1,5 @@
-pucbandgap core VREF at code 16 after a supply ramp
+pucbandgap VREF at one trim code after a supply ramp
+.include $ROOT/build/pucbandgap_core.spice
 .include $ROOT/build/pucbandgap_bias.spice
 .include $ROOT/build/pucbandgap_startup.spice
 .include $ROOT/build/pucbandgap_trim.spice
@@ -8,12 +9,23 @@ pucbandgap core VREF at code 16 after a supply ramp
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 10
 
-* code 16, trim pins through 10 kOhm
-rtrim4 vdd trim4 10k
-rtrim3 0 trim3 10k
-rtrim2 0 trim2 10k
-rtrim1 0 trim1 10k
-rtrim0 0 trim0 10k
+* trim code, pins at the supply level through 10 kOhm
+.param code=16
+.param bit4={floor(code / 16)}
+.param bit3={floor(code / 8) - 2 * floor(code / 16)}
+.param bit2={floor(code / 4) - 2 * floor(code / 8)}
+.param bit1={floor(code / 2) - 2 * floor(code / 4)}
+.param bit0={code - 2 * floor(code / 2)}
+etrim4 drive4 0 vdd 0 {bit4}
+etrim3 drive3 0 vdd 0 {bit3}
+etrim2 drive2 0 vdd 0 {bit2}
+etrim1 drive1 0 vdd 0 {bit1}
+etrim0 drive0 0 vdd 0 {bit0}
+rtrim4 drive4 trim4 10k
+rtrim3 drive3 trim3 10k
+rtrim2 drive2 trim2 10k
+rtrim1 drive1 trim1 10k
+rtrim0 drive0 trim0 10k
 
 xdut vdd 0 vref iptat1 iptat2 trim4 trim3 trim2 trim1 trim0 pucbandgap
 
@@ -34,7 +46,7 @@ meas tran vref_mean avg v(vref) from=180u to=200u
 meas tran i1 avg i(vsense1) from=180u to=200u
 
 * the loop must run: I1 copy above half its nominal 1 uA
-echo "core: vref $&vref_mean V, I1 $&i1 A"
+echo "end of run: vref $&vref_mean V, I1 $&i1 A"
 if i1 > 0.5e-6
   echo "vref = $&vref_mean"
 else

@@ -1,4 +1,8 @@
 pucbandgap line regulation at codes 0, 16 and 31
+.include $ROOT/build/pucbandgap_core.spice
+.include $ROOT/build/pucbandgap_bias.spice
+.include $ROOT/build/pucbandgap_startup.spice
+.include $ROOT/build/pucbandgap_trim.spice
 .include $ROOT/spice/pucbandgap.spice
 
 * supply through the board resistance, swept in dc

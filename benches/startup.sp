@@ -1,4 +1,8 @@
 pucbandgap start-up from a supply ramp
+.include $ROOT/build/pucbandgap_core.spice
+.include $ROOT/build/pucbandgap_bias.spice
+.include $ROOT/build/pucbandgap_startup.spice
+.include $ROOT/build/pucbandgap_trim.spice
 .include $ROOT/spice/pucbandgap.spice
 
 * supply ramp through the board resistance

@@ -12,4 +12,19 @@ xstartup vdd vss vn vp vpc vnc pucbandgap_startup
 
 * trim inverters
 xtrim vdd vss trim4 trim3 trim2 trim1 trim0 b4 b3 b2 b1 b0 pucbandgap_trim
+
+* estimated wire loads between the blocks
+* No extraction covers the top-level wiring, so each net gets about 0.13 fF/um of
+* metal2: 150 um from the core to the bias and start-up blocks, 80 um to the trim
+* block and the vref pin.
+cwvp vp vss 20f
+cwvpc vpc vss 20f
+cwvn vn vss 20f
+cwvnc vnc vss 20f
+cwb4 b4 vss 10f
+cwb3 b3 vss 10f
+cwb2 b2 vss 10f
+cwb1 b1 vss 10f
+cwb0 b0 vss 10f
+cwvref vref vss 10f
 .ends
