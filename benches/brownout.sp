@@ -79,5 +79,17 @@ while dip < 4
   end
   let dip = dip + 1
 end
+
+* write the curves for the datasheet on a 1 us grid
+* The run holds many adaptive points, so the nodes are interpolated onto a plot of their own.
+set transient = $curplot
+setplot new
+compose time start=0 stop=1400u step=1u
+setscale time
+let vdd = interpolate({$transient}.v(vdd))
+let vref = interpolate({$transient}.v(vref))
+set wr_singlescale
+set wr_vecnames
+wrdata brownout.dat vdd vref
 .endc
 .end

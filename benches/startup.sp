@@ -67,17 +67,23 @@ else
 end
 
 * release: last time the injectors' gate drive stands above half its peak
-let drive = v(xdut.xstartup.s) - v(xdut.xstartup.ns)
-let drive_peak = vecmax(drive)
-let above = drive gt (drive_peak / 2)
-let release_time = vecmax(time * above)
-meas tran i1_release find i(vsense1) at=$&release_time
-let release_pct = 100 * i1_release / iptat1_final
-let release_us = release_time * 1e6
-echo "injector drive peak $&drive_peak V, released at $&release_us us"
-echo "release_pct = $&release_pct"
+* A loop that never runs has no release, so the search is left out there.
+if (i1_end > 0.5e-6) and (vref_end > 1.10) and (vref_end < 1.30)
+  let drive = v(xdut.xstartup.s) - v(xdut.xstartup.ns)
+  let drive_peak = vecmax(drive)
+  let above = drive gt (drive_peak / 2)
+  let release_time = vecmax(time * above)
+  if release_time > 399u
+    let release_time = 399u
+  end
+  meas tran i1_release find i(vsense1) at=$&release_time
+  let release_pct = 100 * i1_release / iptat1_final
+  let release_us = release_time * 1e6
+  echo "injector drive peak $&drive_peak V, released at $&release_us us"
+  echo "release_pct = $&release_pct"
+end
 
-* write the curve for the datasheet on a 1 us grid
+* write the curves for the datasheet on a 1 us grid, currents in uA
 * The run holds about 4000 adaptive points, so both nodes are interpolated onto a plot of their own.
 set transient = $curplot
 setplot new
@@ -85,8 +91,10 @@ compose time start=0 stop=400u step=1u
 setscale time
 let vdd = interpolate({$transient}.v(vdd))
 let vref = interpolate({$transient}.v(vref))
+let iptat1 = interpolate({$transient}.i(vsense1)) * 1e6
+let iptat2 = interpolate({$transient}.i(vsense2)) * 1e6
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat vdd vref
+wrdata startup.dat vdd vref iptat1 iptat2
 .endc
 .end

@@ -101,26 +101,70 @@ budget.
 Start-up release point
 ----------------------
 
-The injector releases when the sense replica sinks the pull-up's current. The replica
-(MSa and MSb, twice MN2, over its own pnp unit) carries f I1 when the loop runs at a
-fraction f of its current, so the release comes at f = I_pullup / I1. An operating point
-of the running circuit at each process corner, at -40, 27 and 125 C and at 3.0 and 5.5 V
-(ngspice on the schematic netlist, run by hand) gave the pull-up's current against I1:
+On the first circuit the injector released when the sense replica sank the pull-up's
+current, and the pull-up was a stack of twelve long PMOS with their gates at vss. An
+operating point of the running circuit at each process corner (ngspice on the schematic
+netlist, run by hand) put the pull-up's current at 6.0 to 66 % of I1, growing about
+fourfold from 3.0 to 5.5 V. The bounded start-up below replaced that pull-up. Its
+release point is measured in the next note.
 
-=======  ======  ======  ======
-supply   -40 C   27 C    125 C
-=======  ======  ======  ======
-3.0 V    15 %    9.4 %   6.0 %
-5.5 V    66 %    40 %    24 %
-=======  ======  ======  ======
+Unbounded start-up injection
+----------------------------
 
-The three process corners agree within 3 points of each other. This misses the 20 to
-50 % asked for. The pull-up is a stack of twelve long PMOS with their gates at vss, so
-its current grows about fourfold from 3.0 to 5.5 V, and it falls with temperature
-while I1 rises. A pull-up that tracks I1 needs a bias that exists before the loop runs,
-which this cell does not have yet. The start-up still settles within 19 us at every
-corner, because the loop's gain above one at low current regrows it from 6 % quickly.
-The release point stays open in signoff/pending.
+After a 10 us ramp to 5.5 V, VREF peaked at 2.28 V at ff_hot and 2.39 V at ss, 5.5 V,
+-40 C, and the PTAT outputs reached up to 27 times their final current (startup deck
+with vdd at 3.0 and 5.5 V, extracted core, ``signoff sim signoff/pucbandgap.toml
+startup --corner CORNER --at vdd=3.0,5.5``). The injectors' gate node s followed the
+pull-up to within a threshold of vdd, so at 5.5 V MI1 and MI2 each drew 32 to 68 uA
+from vp and vpc with the loop off (a dc run of the start-up cell alone, vp and vpc
+held at their running values). The filter across R2 then bled the excess with a time
+constant of about 13 us, which set most of the 81 us start-up.
+
+The fix bounds the injection from both sides. s is clamped one VGS above ns by the
+diode MC, and the injectors MI1 and MI2 are mirrors of MC at 0.9, so each carries at
+most 0.9 of the pull-up's current, which is the replica's trip current. The pull-up
+MPU is a copy of a self-biased reference (MNB, MNW, RW, MPM, MPR, about nVT ln 8 / RW),
+so it rises only about 1.4 times from 3.0 to 5.5 V and follows I1 with temperature.
+A 24-stack of long PMOS only lifts the reference out of its zero-current state. Four
+attempts were recorded, each over tt, ss_cold and ff_hot at 3.0 and 5.5 V and at -40
+and 125 C (the startup deck on a copy of the netlists with the candidate start-up
+cell, extracted core, bias and trim as schematics, run by hand):
+
+==========================================  ===========  ==========  ===========
+start-up cell                               settle (us)  VREF peak   iptat peak
+==========================================  ===========  ==========  ===========
+first circuit                               54 to 81     2.53 V      27.0 x
+1: clamp, injectors at 0.8, Widlar pull-up  90 to 168    1.211 V     1.00 x
+2: injectors at 2, self-biased pull-up      27 to 80     1.235 V     1.62 x
+3: injectors at 0.9, larger pull-up         never at     1.299 V     1.11 x
+   (one pnp unit under the replica)         5.5 V
+4: as 3, nine pnp units under the replica   37 to 77     1.236 V     1.63 x
+==========================================  ===========  ==========  ===========
+
+Attempt 1 kept every output flat but missed the 100 us start-up at 3.0 V. The 9 pF
+capacitor from vp to vdd has to be discharged by about 1.5 V before the mirror
+conducts, and 0.2 to 0.5 uA does that in 30 to 60 us. Attempt 2 met every row, but its
+injectors drew twice the trip current with the loop off. In attempt 3 the pull-up was
+raised instead, and at 5.5 V it outgrew what the replica over one pnp unit can sink once
+the loop runs, so s never fell and the injectors stayed on. Nine pnp units under the
+replica lower its source by about VT ln 9 and let it sink three times the pull-up, which
+is attempt 4, the cell as built. It raises the supply current at 5 V and 27 C from
+5.77 to 8.21 uA, because the reference and the pull-up keep running.
+
+Start-up release point, bounded injection
+-----------------------------------------
+
+The replica reaches the pull-up's current late, because vn carries the gates of the
+pair and the replica, about 6 pF, charged by MP2's share of the injection. On the
+schematic (the four-attempt set above, attempt 4, with MI1's drain current probed) the
+injector current fell below half of its peak only when I1 had reached 96 to 155 % of
+its final value, and below a tenth at 92 to 144 %. The startup bench prints the release
+as I1 when the injectors' gate drive v(s) - v(ns) falls below half its peak, which reads
+the same band. This misses the 20 to 50 % asked for. An earlier release needs a pull-up
+of 0.2 to 0.5 I1, and then the injection can't discharge vp within the 100 us start-up
+(attempt 1). The outputs stay within 1.65 times their final current, and a supply dip
+re-fires the start-up without lifting VREF (brownout bench), so the late release costs
+no row. It stays open in signoff/pending with the measured band.
 
 Supply ramps of 1 us and 1 ms
 -----------------------------

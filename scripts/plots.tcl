@@ -406,15 +406,40 @@ proc plots::load_psr {run_folder values corners} {
 
 # Check the start-up transients at every corner
 proc plots::load_startup {run_folder values corners} {
+    set names [lmap corner $corners {dict get $corner name}]
+    set peaks [dict create]
+    foreach run [plots::row_runs $values startup_iptat_peak $names] {
+        dict set peaks [dict get $run where] [tcl::mathfunc::max {*}[dict get $run values]]
+    }
     set runs {}
-    foreach run [plots::row_runs $values startup [lmap corner $corners {dict get $corner name}]] {
+    foreach run [plots::row_runs $values startup_vref_peak $names] {
         set folder [file join $run_folder spec startup [dict get $run folder]]
         set path [file join $folder startup.dat]
-        set rows [plots::read_table $path {time vdd vref}]
+        set rows [plots::read_table $path {time vdd vref iptat1 iptat2}]
         if {[llength $rows] != 401 || [lindex $rows 0 0] != 0 || ![plots::near [lindex $rows end 0] 400e-6 1e-6]} {
             error "$path has [llength $rows] points, expected 401 from 0 to 400 us"
         }
-        lappend runs [dict merge $run [dict create path $folder rows $rows settle_us [lindex [dict get $run values] 0]]]
+        if {![dict exists $peaks [dict get $run where]]} {
+            error "values.csv has no startup_iptat_peak figure at [dict get $run where]"
+        }
+        lappend runs [dict merge $run [dict create path $folder rows $rows \
+            vref_peak [lindex [dict get $run values] 0] iptat_peak [dict get $peaks [dict get $run where]]]]
+    }
+    return $runs
+}
+
+# Check the brown-out runs
+proc plots::load_brownout {run_folder values corners} {
+    set runs {}
+    foreach run [plots::row_runs $values brownout_recovery [lmap corner $corners {dict get $corner name}]] {
+        set folder [file join $run_folder spec brownout [dict get $run folder]]
+        set path [file join $folder brownout.dat]
+        set rows [plots::read_table $path {time vdd vref}]
+        if {[llength $rows] != 1401 || [lindex $rows 0 0] != 0 || ![plots::near [lindex $rows end 0] 1400e-6 1e-6]} {
+            error "$path has [llength $rows] points, expected 1401 from 0 to 1400 us"
+        }
+        lappend runs [dict merge $run [dict create path $folder rows $rows \
+            recover_us [tcl::mathfunc::max {*}[dict get $run values]]]]
     }
     return $runs
 }
@@ -563,39 +588,59 @@ proc plots::psr_frequency {runs corners caption} {
 proc plots::startup {runs caption} {
     variable degree
 
-    # Choose tt at both temperatures and the slowest run of all
+    # Choose tt at -40 C at both supply ends and the run with the highest VREF
     set chosen {}
-    set slowest [lindex $runs 0]
+    set highest [lindex $runs 0]
     foreach run $runs {
-        if {[dict get $run corner] eq "tt"} {
+        if {[dict get $run corner] eq "tt" && [string match "*temp=-40 *" "[dict get $run where] "]} {
             lappend chosen $run
         }
-        if {[dict get $run settle_us] > [dict get $slowest settle_us]} {
+        if {[dict get $run vref_peak] > [dict get $highest vref_peak]} {
+            set highest $run
+        }
+    }
+    if {$highest ni $chosen} {
+        lappend chosen $highest
+    }
+    set body [list "set xlabel 'Time (us)'" "set ylabel 'Voltage (V)'" "set y2label 'iptat1 (uA)'" \
+        "set xrange \[0:150\]" "set yrange \[0:6\]" "set y2range \[0:3\]" "set ytics nomirror" "set y2tics" \
+        "set key top right"]
+    set curves {}
+    foreach run $chosen {
+        set index [llength $curves]
+        set color [plots::color [expr {[llength $curves] / 3}]]
+        set path [plots::write_data startup_[dict get $run folder] \
+            [lmap row [dict get $run rows] {list [expr {[lindex $row 0] * 1e6}] [lindex $row 1] [lindex $row 2] [lindex $row 3]}]]
+        regexp {temp=(\S+) vdd=(\S+)} [dict get $run where] -> temperature supply
+        set label "[dict get $run corner], $temperature $degree, $supply V"
+        lappend curves "[plots::quote $path] using 1:3 with lines lw 2 lc rgb '$color' title [plots::quote [format "VREF, %s, peak %.3f V" $label [dict get $run vref_peak]]]"
+        lappend curves "[plots::quote $path] using 1:4 axes x1y2 with lines lw 1 dt 3 lc rgb '$color' title [plots::quote [format "iptat1, peak %.2f times final" [dict get $run iptat_peak]]]"
+        lappend curves "[plots::quote $path] using 1:2 with lines lw 1 dt 2 lc rgb '$color' notitle"
+    }
+    lappend body [plots::plot $curves]
+    return [list [plots::draw startup "Start-up from a 10 us supply ramp, code 16 (dashed: VDD)" $caption $body] \
+        [lmap run $chosen {dict get $run where}]]
+}
+
+# Draw the slowest brown-out run
+proc plots::brownout {runs caption} {
+    variable degree
+    set slowest [lindex $runs 0]
+    foreach run $runs {
+        if {[dict get $run recover_us] > [dict get $slowest recover_us]} {
             set slowest $run
         }
     }
-    if {[dict get $slowest corner] ne "tt"} {
-        lappend chosen $slowest
-    }
-    set end [expr {min(400, max(100, 50 * ceil(2 * [dict get $slowest settle_us] / 50)))}]
-    set body [list "set xlabel 'Time (us)'" "set ylabel 'Voltage (V)'" "set xrange \[0:$end\]" \
-        "set yrange \[0:*\]" "set key bottom right"]
-    set curves {}
-    set supplies {}
-    foreach run $chosen {
-        set index [llength $curves]
-        set path [plots::write_data startup_[dict get $run folder] \
-            [lmap row [dict get $run rows] {list [expr {[lindex $row 0] * 1e6}] [lindex $row 1] [lindex $row 2]}]]
-        set temperature [lindex [regexp -inline {temp=(\S+)} [dict get $run where]] 1]
-        lappend curves "[plots::quote $path] using 1:3 with lines lw 2 lc rgb '[plots::color $index]' title [plots::quote "VREF, [dict get $run corner], $temperature $degree, settles in [format %.1f [dict get $run settle_us]] us"]"
-        if {[dict get $run corner] ni $supplies} {
-            lappend supplies [dict get $run corner]
-            lappend curves "[plots::quote $path] using 1:2 with lines lw 1 dt 2 lc rgb '[plots::color $index]' title [plots::quote "VDD, [dict get $run corner]"]"
-        }
-    }
-    lappend body [plots::plot $curves]
-    return [list [plots::draw startup "Start-up from a 10 us supply ramp, code 16" $caption $body] \
-        [lmap run $chosen {dict get $run where}]]
+    regexp {temp=(\S+) vdd=(\S+)} [dict get $slowest where] -> temperature supply
+    set path [plots::write_data brownout \
+        [lmap row [dict get $slowest rows] {list [expr {[lindex $row 0] * 1e6}] [lindex $row 1] [lindex $row 2]}]]
+    set body [list "set xlabel 'Time (us)'" "set ylabel 'Voltage (V)'" "set xrange \[0:1400\]" \
+        "set yrange \[0:*\]" "set key top right" \
+        [plots::plot [list \
+            "[plots::quote $path] using 1:3 with lines lw 2 lc rgb '[plots::color 0]' title [plots::quote [format "VREF, back within 1 %% in %.1f us at worst" [dict get $slowest recover_us]]]" \
+            "[plots::quote $path] using 1:2 with lines lw 1 dt 2 lc rgb '[plots::color 1]' title 'VDD'"]]]
+    plots::draw brownout "Dips to 0.8 V and 2.0 V for 2 us and 20 us, [dict get $slowest corner], $temperature $degree, $supply V" $caption $body
+    return [dict get $slowest where]
 }
 
 proc plots::tempco_histogram {values path} {
@@ -619,11 +664,11 @@ proc plots::tempco_histogram {values path} {
         [plots::caption "model draws in $path" "model"] $body
 }
 
-# Render the core with KLayout, then frame it with gnuplot
-proc plots::core_layout {gds} {
+# Render a block with KLayout, then frame it with gnuplot
+proc plots::block_layout {block gds} {
     variable work
-    set macro [file join $work core_layout.py]
-    set raw [file join $work core_layout_raw.png]
+    set macro [file join $work ${block}_layout.py]
+    set raw [file join $work ${block}_layout_raw.png]
     set props [file join $::env(PDK_ROOT) sky130A libs.tech klayout tech sky130A.lyp]
     if {![file exists $props]} {
         error "no KLayout layer properties at $props"
@@ -632,7 +677,7 @@ proc plots::core_layout {gds} {
     puts $channel [join {
         "import pya"
         ""
-        "# Fit the drawn core into the picture with a margin"
+        "# Fit the drawn block into the picture with a margin"
         "view = pya.LayoutView()"
         "view.load_layout(gds, 0)"
         "view.load_layer_props(props)"
@@ -656,31 +701,43 @@ proc plots::core_layout {gds} {
     } \n]
     close $channel
 
-    # The picture area is tall because the core is tall, so the raw image is drawn at that shape.
-    set width 360
-    set height 900
+    # Draw the raw image at the block's own shape, 900 pixels on its long side
+    set size [plots::gds_size $gds]
+    set long 900
+    set width [expr {max(120, int($long * min(1.0, [lindex $size 0] / [lindex $size 1])))}]
+    set height [expr {max(120, int($long * min(1.0, [lindex $size 1] / [lindex $size 0])))}]
     file delete $raw
     if {[catch {exec klayout -zz -rd gds=$gds -rd props=$props -rd out=$raw \
             -rd width=$width -rd height=$height -r $macro 2>@1} output]} {
         error "klayout failed on $macro: $output"
     }
     if {![regexp -line {^box (\S+) (\S+) (\S+) (\S+)$} $output -> left bottom right top] || ![file exists $raw]} {
-        error "klayout rendered no core: $output"
+        error "klayout rendered no $block block: $output"
     }
     # Center the frame, whose height sets its width at one um a unit on both axes
     set step [expr {($right - $left) / $width}]
-    set frame [expr {0.78 * 400 * ($right - $left) / ($top - $bottom) / 640}]
+    set frame [expr {min(0.9, 0.78 * 400 * ($right - $left) / ($top - $bottom) / 640)}]
     set body [list "set xlabel 'x (um)'" "set ylabel 'y (um)'" "set size ratio -1" \
         "set xrange \[$left:$right\]" "set yrange \[$bottom:$top\]" "unset key" \
         "set lmargin at screen [expr {0.5 - $frame / 2}]" "set rmargin at screen [expr {0.5 + $frame / 2}]" \
         "set tmargin at screen 0.92" "set bmargin at screen 0.14" \
         "plot [plots::quote $raw] binary filetype=png dx=$step dy=$step origin=([expr {$left + $step / 2}],[expr {$bottom + $step / 2}]) with rgbimage"]
-    if {![regexp -line {^size (\S+) (\S+)$} $output -> core_width core_height]} {
-        error "klayout gave no core size: $output"
-    }
-    set size [format "%.0f x %.0f um" $core_width $core_height]
-    return [plots::draw core_layout "pucbandgap_core as drawn, $size" \
+    set size [format "%.1f x %.1f um" {*}$size]
+    return [plots::draw ${block}_layout "pucbandgap_$block as drawn, $size" \
         [plots::caption "make layout ($gds)" "drawn layout"] $body]
+}
+
+# Read a block's size in um with KLayout
+proc plots::gds_size {gds} {
+    set script "import pya\nlayout = pya.Layout()\nlayout.read(gds)\nbox = layout.top_cell().dbbox()\nprint('size %.3f %.3f' % (box.width(), box.height()))\n"
+    set macro [file join $plots::work size.py]
+    set channel [open $macro w]
+    puts -nonewline $channel $script
+    close $channel
+    if {[catch {exec klayout -zz -rd gds=$gds -r $macro 2>@1} output] || ![regexp -line {^size (\S+) (\S+)$} $output -> width height]} {
+        error "klayout gave no size for $gds: $output"
+    }
+    return [list $width $height]
 }
 
 # Read the arguments
@@ -710,7 +767,7 @@ cd $root
 set name [file rootname [file tail $config]]
 set run_folder [file join build signoff $name]
 set plots::work [file join build plots]
-set gds [file join build layout pucbandgap_core.gds]
+set blocks {core bias startup trim}
 set source "signoff run $config"
 
 # Check every input before any plot
@@ -735,13 +792,17 @@ if {[catch {
     set linereg_runs [plots::load_linereg $run_folder $values $corners]
     set psr_runs [plots::load_psr $run_folder $values $corners]
     set startup_runs [plots::load_startup $run_folder $values $corners]
+    set brownout_runs [plots::load_brownout $run_folder $values $corners]
     set draw_values [plots::load_draws $draws_path]
-    if {![file exists $gds]} {
-        error "no core layout at $gds; run make layout"
+    foreach block $blocks {
+        set gds [file join build layout pucbandgap_$block.gds]
+        if {![file exists $gds]} {
+            error "no $block layout at $gds; run make layout"
+        }
     }
 
     set netlists [dict create]
-    foreach {bench runs} [list tempco $tempco_runs linereg $linereg_runs psr $psr_runs startup $startup_runs] {
+    foreach {bench runs} [list tempco $tempco_runs linereg $linereg_runs psr $psr_runs startup $startup_runs brownout $brownout_runs] {
         dict set netlists $bench [plots::shared_netlist [lmap run $runs {dict get $run path}]]
     }
 } message]} {
@@ -772,14 +833,21 @@ if {[catch {
     plots::tempco_histogram $draw_values $draws
     puts "plots: tempco_histogram.png, [llength $draw_values] draws from $draws"
 
-    plots::core_layout $gds
-    puts "plots: core_layout.png, from $gds"
+    set shown [plots::brownout $brownout_runs [plots::caption $source [dict get $netlists brownout]]]
+    puts "plots: brownout.png, $shown"
+
+    foreach block $blocks {
+        set gds [file join build layout pucbandgap_$block.gds]
+        plots::block_layout $block $gds
+        puts "plots: ${block}_layout.png, from $gds"
+    }
 } message]} {
     plots::fail $message
 }
 
 # Copy the whole set into place
-set names {vref_temperature vref_supply psr_frequency startup vref_code tempco_histogram core_layout}
+set names {vref_temperature vref_supply psr_frequency startup brownout vref_code tempco_histogram
+    core_layout bias_layout startup_layout trim_layout}
 file mkdir $out
 foreach picture $names {
     file copy -force [file join $plots::work $picture.png] [file join $out $picture.png]
