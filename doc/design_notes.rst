@@ -446,3 +446,36 @@ whole circuit at the circuit's best code. The failures met while building it:
   about 0.6 % from the reverse Early voltage (VAR 4.3 V) and 0.1 % each from IKF and
   NF. The fit takes dVBE from the block at the core's own currents, so the model is
   unaffected. The review's band stays as a listed miss (tests/misses/r6_band.test).
+
+Drawing the bias, start-up and trim blocks
+------------------------------------------
+
+Each block is drawn by its own script in layout/, with the procedures that the core
+used moved into layout/draw.tcl. The failures met while drawing them (``make layout``,
+then ``signoff run signoff/pucbandgap_BLOCK.toml --only drc,lvs,pex``):
+
+* Contacts at shared ring corners. Where neighbouring devices share a ring side, ring
+  contacts of both met at the corner and broke mcon.2: six errors in the bias block's
+  mirror row and eight in the trim block's PMOS row. The bias block now puts ring vias
+  under every other device, and the trim block and the start-up's row-end dummy stop
+  their ring vias short of the corners.
+* P+ implant spacing. KLayout's deck found psdm.1 between the start-up's pnp array and
+  the replica row's top ring at a gap of 0.6 um. The gap is now 0.7 um.
+* Start-up area. With a kick chain of 24 long PMOS the start-up block covered 4434 um2
+  against its budget of 4000 um2, and the devices alone took about 4000. Twelve units
+  with their gates on nb, the chain's own end, carry about as little once the reference
+  runs, and the block now covers 3906 um2. A run of the twelve-unit chain with its gates
+  at vss gave PTAT outputs up to 1.92 times their final current at ss, 5.5 V, -40 C
+  (run by hand as in the start-up attempts above), so the gates stay on nb.
+
+Start-up fault on the drawn block
+---------------------------------
+
+The start-up fault used to tie MI1's and MI2's gates to ns in the schematic. Once the
+block is drawn, every row simulates its extracted layout, so a schematic-only patch no
+longer changes what runs. The fault now wires the start-up's vp and vpc ports to nets
+of their own in the top level, which no extraction covers. Under it the startup bench
+also met a second failure of its own: the release search found no time when the loop
+never ran, and that failed measure voided the run. The search now runs only for a
+running loop, and the fault leaves the startup rows without a settle time.
+

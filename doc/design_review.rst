@@ -166,3 +166,72 @@ plan for the drawn core against the built netlists.
        125 C.
      - startup and startup_vpc_high at ss_cold at -40 and 125 C with 2 and 8 filter
        units, the supply-edge row at ff_hot (design notes)
+
+Review of the drawn core and of the plan for the other blocks
+-------------------------------------------------------------
+
+V3 was found by running the circuit with its core extracted at the CI corners and the
+crossings. D1 to D5 came from reading the plan for the bounded start-up and the drawn
+bias, start-up and trim blocks against the built netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V3
+     - After a 10 us ramp to 5.5 V, VREF peaks at 2.28 to 2.39 V and the PTAT outputs
+       at up to 27 times their final current, because the injectors' gate follows the
+       supply.
+     - serious
+     - The injectors' gate is clamped one VGS above ns by MC, and MI1 and MI2 mirror MC
+       at 0.9 from a self-biased pull-up that rises about 1.4 times from 3.0 to 5.5 V.
+     - own rows startup_vref_peak (at most 1.30 V) and startup_iptat_peak (at most 2)
+       at every corner, 3.0 and 5.5 V, -40 and 125 C; the startup bench prints the
+       release point, which misses its band (pending: startup-release)
+   * - D1
+     - An injection larger than the replica's trip current releases on injection alone
+       and lifts every mirror output with it.
+     - serious
+     - Each injector carries at most 0.9 of the pull-up's current, the trip current. The
+       replica sits on nine pnp units, so once the loop runs it sinks about three
+       times the pull-up and always releases (design notes, attempt 3).
+     - startup_vref_peak and startup_iptat_peak at ff_hot and ss_cold; the off-state
+       injector currents at both supply ends, recorded in the design notes
+   * - D2
+     - Settling from below with the 7.2 pF filter can't reach 30 us, and the plan's
+       65 us at ss_cold and 125 C leaves the injection's charge of vp out.
+     - serious
+     - The start-up budget stays at the 100 us row. The injection has to discharge the
+       9 pF on vp by about 1.5 V, which set the pull-up's size (design notes).
+     - startup row at every corner at -40 and 125 C, with its margin in the README
+   * - D3
+     - A dip shorter than the filter's time constant re-fires the start-up onto a
+       charged filter.
+     - serious
+     - The bounded injection keeps the mirror current near its final value, so a
+       re-fire does not lift VREF.
+     - brownout bench: own rows brownout_vref_peak (at most 1.30 V) and
+       brownout_recovery (at most 100 us) after dips to 0.8 and 2.0 V of 2 and 20 us,
+       from 3.0 and 5.5 V, at every corner and both temperature ends
+   * - D4
+     - Codes 0 and 31 set all five bits alike, so a missing inversion or swapped bit
+       lines pass the trim row.
+     - serious
+     - One deck steps all 32 codes with the pins through 10 kOhm.
+     - own rows trim_monotonic and trim_bit_weight of signoff/pucbandgap_trim.toml at
+       every corner; the planted fault tests/faults/trim_bits_swapped.patch fails
+       trim_bit_weight
+   * - D5
+     - VREF hardly moves with the cascodes lost, and the wiring between the drawn
+       blocks carries no load.
+     - serious
+     - The bias block's locked row is line regulation with the bias extracted. The top
+       level carries estimated wire capacitance on vp, vpc, vn, vnc, b4 to b0 and vref.
+     - bias_line_regulation of signoff/pucbandgap_bias.toml at every corner; the
+       supply-edge and PSR rows of signoff/pucbandgap.toml with the top-level loads in
+

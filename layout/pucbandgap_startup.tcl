@@ -137,7 +137,7 @@ for {set row 1} {$row < $kick_rows} {incr row} {
 set x [strip KR1 $kick_nf]
 rect locali $x [gate KR1 bottom] [ring KR1 right] [gate KR1 top]
 
-# Tie every kick gate to the chain's own end on nb
+# Join every kick gate on a bus, which rises to ns once ns is routed
 set bus_x [expr {([strip KR1 1] + [strip KR1 2]) / 2.0}]
 set top_bar [bar KR$kick_rows]
 for {set row 1} {$row <= $kick_rows} {incr row} {
@@ -146,7 +146,6 @@ for {set row 1} {$row <= $kick_rows} {incr row} {
     via via1 $bus_x [bar KR$row]
 }
 wire metal2 $bus_x [expr {[bar KR1] - 0.2}] $bus_x [expr {$top_bar + 0.2}] 0.3
-wire metal2 [expr {$bus_x - 0.15}] $top_bar [expr {[strip KR$kick_rows $kick_nf] + 0.15}] $top_bar 0.3
 
 # Tie the replica dummies
 # DMSb's plate stops short of its right ring, where the ns wire of the
@@ -229,6 +228,13 @@ set riser_top [expr {[lindex $qy 0] - 1.0}]
 wire metal3 $ns_x $ns_y $ns_x $riser_top 0.5
 via via2 $ns_x $ns_y
 via via2 $ns_x $riser_top
+
+# Lift the kick gate bus to ns on metal3
+# The gates couple about 70 fF to the n-well, so they sit on ns, which the nine
+# pnp units hold through a supply edge, and not on the reference's nb.
+via via2 $bus_x $top_bar
+wire metal3 $bus_x $top_bar $bus_x $ns_y 0.4
+via via2 $bus_x $ns_y
 
 # Tie the PMOS sources to their rings on vdd
 foreach name {MPU MPR MPM} {
