@@ -466,7 +466,25 @@ then ``signoff run signoff/pucbandgap_BLOCK.toml --only drc,lvs,pex``):
   with their gates on nb, the chain's own end, carry about as little once the reference
   runs, and the block now covers 3906 um2. A run of the twelve-unit chain with its gates
   at vss gave PTAT outputs up to 1.92 times their final current at ss, 5.5 V, -40 C
-  (run by hand as in the start-up attempts above), so the gates stay on nb.
+  (run by hand as in the start-up attempts above), so the gates were not put on vss.
+
+Supply edge with the start-up extracted
+---------------------------------------
+
+The first whole run with all four blocks extracted (``signoff run
+signoff/pucbandgap.toml``) missed supply_edge: a 5.5 to 3.0 V edge moved VREF by
+36.6 mV at ss_3v0_low and 125 C against the 30 mV row, where the start-up's schematic
+gave 28.2 mV. Removing capacitors one group at a time from a copy of the extracted
+start-up (run by hand) pointed at 70 fF from nb to vdd, the kick chain's gates over
+its n-well. On a falling edge that pulled the reference's diode node down, the
+reference collapsed and re-fired the injectors. The chain's gates moved to ns, which
+the nine pnp units hold, and the edge reads 28.4 mV on the extracted block. The
+top-level wire loads account for about 4 mV of the rise from 24.4 mV with every block
+as a schematic. The start-up rows moved little: settle at most 79.6 us, VREF peak at
+most 1.283 V and the PTAT outputs at most 1.77 times final at the four corners.
+Injectors at 0.8 of the clamp instead of 0.9 would take the VREF peak at ss_3v0_low,
+5.5 V, -40 C from 1.283 to 1.249 V, but the start-up at ss_cold and -40 C from 79.6 to
+87.7 us (runs by hand on a copy of the extracted netlists), so they stay at 0.9.
 
 Start-up fault on the drawn block
 ---------------------------------

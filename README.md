@@ -8,15 +8,15 @@ from the kit's 5 V MOS devices, pnp_05v5 bipolars and res_high_po resistors.
                            vdd
                             |
   +-------------------------+---------------------------------+
-  |  pucbandgap_bias         pucbandgap_core                  |
+  |  pucbandgap_bias (drawn) pucbandgap_core (drawn)          |
   |  vpc, vnc  -----------> PMOS mirror MP1 MP2 MP3 MPB1 MPB2 |--> iptat1
   |                         with cascodes on vpc              |--> iptat2
   |  pucbandgap_startup     NMOS pair MN1 (MN1C on vnc), MN2  |
-  |  sense replica of MN2   R1, Q1 (4 units), Q2 (1 unit)     |
-  |  injectors on vp, vpc   MP3 -> vref -> R2 -> node B       |--> vref
-  |                         7.2 pF MIM filter across R2       |
-  |                         R2 trim segments, NMOS bypass     |
-  |  pucbandgap_trim                 ^                        |
+  |  (drawn)                R1, Q1 (4 units), Q2 (1 unit)     |
+  |  replica of MN2, clamp, MP3 -> vref -> R2 -> node B       |--> vref
+  |  bounded injectors      7.2 pF MIM filter across R2       |
+  |  on vp, vpc             R2 trim segments, NMOS bypass     |
+  |  pucbandgap_trim (drawn)         ^                        |
   |  five inverters -----------------+ b4..b0                 |
   +--------^--------------------------------------------------+
            |                        |
@@ -28,9 +28,12 @@ CTAT branch and the output branch together, and R2 carries half of R1's current,
 VREF = VBE2 + (R2 / (2 R1)) VT ln 4 needs no third bipolar. Cascodes on the mirror and
 on MN1 hold the supply dependence down, and a MIM filter across R2 with a 9 pF gate
 capacitor from vp to vdd holds VREF through fast supply edges. The start-up senses the
-loop through a replica of MN2 over its own pnp unit and pulls vp and vpc low until the
-loop runs. The core is drawn in Magic and extracted for sign-off, and the bias, start-up
-and trim blocks are simulated as schematics.
+loop through a replica of MN2 over its own pnp array. Until the replica sinks the
+pull-up's current, two injectors pull vp and vpc low, each bounded to 0.9 of a pull-up
+that comes from a small self-biased reference and hardly moves with the supply, so
+VREF and the PTAT outputs do not overshoot at power-up. All four blocks are drawn in
+Magic, and every row runs on the four extracted blocks with only the top level's
+wiring in SPICE, which carries estimated wire loads.
 
 The IP has no digital logic. The trim pins are static levels and the five inverters
 that drive the trim switches are transistors in every bench, so there is no logic
@@ -41,51 +44,70 @@ doc/records.rst keeps the model's records.
 
 ## Results
 
-The figures come from `signoff run signoff/pucbandgap.toml` and `signoff run
-signoff/pucbandgap_core.toml` in CI (`bash .ci/run` on a clean clone) of commit
-ee1642a on 2026-12-25, simulated with ngspice. Both configurations end in SIGNOFF
-PASS. CI on commits 0a1ffff and 0f6589d, which only share code between the scripts,
-gave the same values.csv. In both runs the core is the netlist that Magic extracted from its layout
-(capacitance only), and the bias, start-up and trim blocks are their schematic
-netlists. signoff's own table marks the rows of the whole circuit as schematic (see
-`signoff/pending`). The worst corner is the one where the figure is closest to its
-limit. The corners are tt, ss_cold and ff_hot of the specification and ss_3v0_low
-(ss, 3.0 V, -40 C, res and cap low), a crossing kept as a corner.
+The figures come from `signoff run` on each configuration in signoff/ on commit
+f2d9c49 on 2026-12-25, simulated with ngspice, and all five end in SIGNOFF PASS.
+In signoff/pucbandgap.toml every block is the netlist that Magic extracted from its
+layout (capacitance only), and the top level adds its estimated wire loads. In a
+block's own configuration that block is extracted, and the other blocks run as their
+schematics without wire loads, because the deck includes them. The worst corner is
+the one where the figure is closest to its limit. The corners are tt, ss_cold and
+ff_hot of the specification and ss_3v0_low (ss, 3.0 V, -40 C, res and cap low), a
+crossing kept as a corner.
 
 | row | figure | worst at | limit | status | netlist |
 |---|---|---|---|---|---|
-| vref_untrimmed | 1.2120 V | tt | 1.10 to 1.30 V | met | extracted core |
-| tempco | 21.39 ppm/C | ff_hot | 60 ppm/C | met | extracted core |
-| tempco_mismatch | 22.96 ppm/C | tt, sample 5 of 30 | 100 ppm/C | met | extracted core |
-| tempco_stretch | 21.39 ppm/C | ff_hot | 30 ppm/C (stretch) | met | extracted core |
-| line_regulation | 0.445 mV/V | ss_3v0_low, 27 C | 3 mV/V | met | extracted core |
-| psr_1khz | 55.9 dB | ff_hot, 3.3 V | 40 dB | met | extracted core |
-| supply_current | 5.77 uA | tt, 5 V, 27 C | 10 uA | met | extracted core |
-| startup | 81.3 us | ss_cold, 125 C | 100 us | met | extracted core |
-| model_agreement | 0.191 mV | ss_cold | 2 mV | met | model/pucbandgap.va against the extracted core |
-| function_typical | 1.057 uA | tt | 0.9 to 1.1 uA | met | extracted core |
-| function_corners | 0.747 uA | ss_cold | 0.6 to 1.7 uA | met | extracted core |
-| loop_gain | 0.646 | ss_cold | 0.8 | met | extracted core |
-| noise_10hz | 28.1 uV/rtHz | ss_cold | 10 uV/rtHz (stretch) | missed, pending | extracted core |
-| startup_vpc_high (own) | 74.1 us | ss_cold, 125 C | 100 us | met | extracted core |
-| supply_step (own) | 29.6 us | ss_cold, 125 C | 100 us | met | extracted core |
-| supply_edge (own) | 29.3 mV | ss_3v0_low, 125 C | 30 mV | met | extracted core |
-| vref_spread (own) | 7.3 mV sigma | tt, 30 samples | 15 mV | met | extracted core |
+| vref_untrimmed | 1.2120 V | tt | 1.10 to 1.30 V | met | all four blocks extracted |
+| tempco | 21.39 ppm/C | ff_hot | 60 ppm/C | met | all four blocks extracted |
+| tempco_mismatch | 23.10 ppm/C | tt, sample 5 of 30 | 100 ppm/C | met | all four blocks extracted |
+| tempco_stretch | 21.39 ppm/C | ff_hot | 30 ppm/C (stretch) | met | all four blocks extracted |
+| line_regulation | 0.445 mV/V | ss_3v0_low, 27 C | 3 mV/V | met | all four blocks extracted |
+| psr_1khz | 56.8 dB | ss_cold, 3.3 V | 40 dB | met | all four blocks extracted |
+| supply_current | 8.49 uA | tt, 5 V, 27 C | 10 uA | met | all four blocks extracted |
+| startup | 79.6 us | ss_cold, -40 C | 100 us | met | all four blocks extracted |
+| model_agreement | 0.191 mV | ss_cold | 2 mV | met | model/pucbandgap.va against all four blocks extracted |
+| function_typical | 1.057 uA | tt | 0.9 to 1.1 uA | met | all four blocks extracted |
+| function_corners | 0.747 uA | ss_cold | 0.6 to 1.7 uA | met | all four blocks extracted |
+| loop_gain | 0.646 | ss_cold | 0.8 | met | all four blocks extracted |
+| noise_10hz | 28.1 uV/rtHz | ss_cold | 10 uV/rtHz (stretch) | missed, pending | all four blocks extracted |
+| startup_vpc_high (own) | 69.5 us | ss_cold, -40 C | 100 us | met | all four blocks extracted |
+| supply_step (own) | 28.1 us | ss_cold, 125 C | 100 us | met | all four blocks extracted |
+| supply_edge (own) | 28.4 mV | ss_3v0_low, 125 C | 30 mV | met | all four blocks extracted |
+| vref_spread (own) | 7.3 mV sigma | tt, 30 samples | 15 mV | met | all four blocks extracted |
 | pnp_ratio (own) | 4.068 | ss_cold | 3.8 to 4.2 | met | model fit of the extracted core |
-| core_vref | 1.2056 V | ff_hot | 1.10 to 1.30 V | met | extracted core |
-| core area | 19576 um2 | | 20000 um2 (plan's budget) | met | layout |
+| startup_vref_peak (own) | 1.283 V | ss_3v0_low, 5.5 V, -40 C | 1.30 V | met | all four blocks extracted |
+| startup_iptat_peak (own) | 1.77 times final | ss_3v0_low, 5.5 V, -40 C | 2 | met | all four blocks extracted |
+| brownout_vref_peak (own) | 1.211 V | ss_3v0_low, 5.5 V, -40 C | 1.30 V | met | all four blocks extracted |
+| brownout_recovery (own) | 66.5 us | ss_cold, 3.0 V, 125 C | 100 us | met | all four blocks extracted |
+| core_vref | 1.2056 V | ff_hot | 1.10 to 1.30 V | met | core extracted, others schematic |
+| bias_line_regulation | 0.324 mV/V | ff_hot, 27 C | 3 mV/V | met | bias extracted, others schematic |
+| startup_settle | 77.1 us | ss_cold, -40 C | 100 us | met | start-up extracted, others schematic |
+| trim_vref | 1.1580 to 1.2504 V | ff_hot, code 31 | 1.10 to 1.30 V | met | trim extracted, others schematic |
+| trim_monotonic (own) | 1.61 mV | ss_cold | at least 0.5 mV | met | trim extracted, others schematic |
+| trim_bit_weight (own) | 0.939 to 1.008 | tt | 0.75 to 1.25 | met | trim extracted, others schematic |
 
-The core configuration also passes DRC (KLayout and Magic), LVS and extraction, and its
-planted layout fault fails LVS. Of the two circuit faults, the start-up fault leaves no
-settle time, and the model fault (a dummy pnp drawn into Q1) reads pnp_ratio 5.09 to
-5.10 at every corner. The trim search picks code 18 at tt, ss_cold and ff_hot and 19
-at ss_3v0_low, and the model's own search agrees except at ff_hot (19), where the two
-codes lie 0.3 ppm/C apart. doc/datasheet.rst gives every figure with its conditions,
-and doc/records.rst the model's sweeps over all codes and 1000 mismatch draws.
+| block | area | plan's budget | DRC, LVS, extraction |
+|---|---|---|---|
+| pucbandgap_core | 19576 um2 | 20000 um2 | pass |
+| pucbandgap_bias | 1148 um2 | 2000 um2 | pass |
+| pucbandgap_startup | 3906 um2 | 4000 um2 | pass |
+| pucbandgap_trim | 194 um2 | 2000 um2 | pass |
+| whole IP, blocks only | 24824 um2 | 30000 um2 | the top level is not drawn |
+
+Each block's area is a goal of its configuration, and DRC runs both KLayout's deck and
+Magic's full rules. Of the planted faults, the layout fault (one Q1 emitter left off
+its net) fails the core's LVS, the model fault (a dummy pnp drawn into Q1) reads
+pnp_ratio 5.09 to 5.10 at every corner, the start-up fault (the start-up's vp and vpc
+ports on nets of their own) leaves no settle time in any run, and the trim fault (b1
+and b2 swapped in the top level) reads bit weights of 0.49 to 1.99. The trim search
+picks code 18 at tt, ss_cold and ff_hot and 19 at ss_3v0_low. The start-up releases
+its injectors when I1 has reached 87 to 156 % of its final value, later than the 20 to
+50 % that was planned (see doc/design_notes.rst). doc/datasheet.rst gives every figure
+with its conditions, and doc/records.rst the model's sweeps over all codes and mismatch
+draws.
 
 Everything that is not met yet is listed in `signoff/pending`, which CI prints: the
-noise stretch figure, the start-up release point, the table's netlist label and the
-dVBE band of design review finding R6, whose test stays as a listed miss.
+noise stretch figure, the start-up release point and the dVBE band of design review
+finding R6, whose test stays as a listed miss.
 
 ## Ports
 
@@ -108,8 +130,8 @@ make, and `signoff`. `signoff` is the project's sign-off tool and is required: o
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
-From the project's root, the main job builds the netlists and the core layout, and
-prints the sign-off tables of the whole circuit and of the drawn core:
+From the project's root, the main job builds the netlists and the four layouts, and
+prints the sign-off tables of the whole circuit and of each drawn block:
 
     make signoff
 
@@ -132,8 +154,8 @@ most of it in the whole-circuit sign-off. While you work on one bench,
 
 | folder | contents |
 |---|---|
-| xschem/ | the leaf cells; pucbandgap_core.sch is written by pucbandgap_core.tcl |
-| layout/ | the Magic Tcl script that draws the core (`make layout` writes build/layout/) |
+| xschem/ | the leaf cells; pucbandgap_core.sch and pucbandgap_startup.sch are written by the .tcl scripts beside them |
+| layout/ | one Magic Tcl script a block and their shared drawing procedures (`make layout` writes build/layout/) |
 | spice/ | the hand-written top level |
 | benches/ | ngspice decks, one per bench |
 | model/ | the Verilog-A model for OpenVAF |
