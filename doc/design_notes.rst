@@ -405,6 +405,19 @@ This crossing is kept as the corner ss_3v0_low of signoff/pucbandgap.toml, where
 row is held in CI. Its margin of 0.7 mV is the smallest of any row, and the start-up,
 at 81.6 us worst over the crossings, has paid for the larger MCP.
 
+With the bounded start-up and all four blocks drawn, the startup, supply_step and
+brownout benches were run again at the three crossings that are not corners
+(``signoff sim crossings/pucbandgap_crossings.toml BENCH --corner CORNER`` on commit
+433271f, every block extracted, by hand). Every row held:
+
+======================  ========  =========  ==========  =========  =========  ========
+crossing                startup   VREF peak  iptat peak  edge_mv    dip peak   recovery
+======================  ========  =========  ==========  =========  =========  ========
+ff, 3.0 V, 125 C, low   66.0 us   1.255 V    1.66        23.1 mV    1.208 V    52.6 us
+ff, 5.5 V, 125 C, high  54.3 us   1.217 V    1.62        21.5 mV    1.212 V    73.7 us
+ss, 5.5 V, -40 C, high  55.5 us   1.237 V    1.73        22.2 mV    1.211 V    66.5 us
+======================  ========  =========  ==========  =========  =========  ========
+
 Loop check of the linereg bench
 -------------------------------
 

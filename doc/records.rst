@@ -5,7 +5,11 @@ The Verilog-A model (model/pucbandgap.va) carries the sweeps that are too long f
 VREF against temperature at all 32 trim codes at each corner, and 1000 mismatch draws
 with the trim searched for each draw. All figures on this page come from the model,
 run by ``make records`` on commit ee1642a on 2026-12-25, except where a line says
-that a figure comes from the transistors.
+that a figure comes from the transistors. ``make records`` on commit 433271f, with the
+bounded start-up and all four blocks drawn, gave the same summary: every corner's best
+code, VREF within 2 uV and every tempco within 0.01 ppm/C, because the fit reads the
+core alone and the start-up is off once the loop runs. The tempco histogram in the
+datasheet comes from that later run.
 
 ``make records`` does the following, outside CI:
 
