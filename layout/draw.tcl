@@ -174,6 +174,39 @@ proc stub {x from to} {
 }
 
 
+# Close a diode from a device's inner strip to its gate bar
+proc diode {name} {
+    set x [strip $name 1]
+    rect metal1 [expr {$x - 0.115}] [expr {[gate $name top] - 0.3}] \
+        [expr {$x + 0.115}] [expr {[bar $name] + 0.115}]
+    rect metal1 [expr {[gate $name right] - 0.5}] [expr {[bar $name] - 0.115}] \
+        [expr {$x + 0.115}] [expr {[bar $name] + 0.115}]
+}
+
+# Mesh vss over the rings of a 3 by 3 pnp array whose lower left corner is (x0, y0)
+# The offsets follow the drawing of the kit's pnp_05v5_W3p40L3p40.
+proc pnp_mesh {x0 y0 pitch size} {
+    set span [expr {2 * $pitch + $size}]
+    set low [expr {$y0 + 0.13}]
+    set high [expr {$y0 + $span - 0.13}]
+    for {set k 0} {$k <= 3} {incr k} {
+        set a [expr {max(0.13, $pitch * $k - 1.045)}]
+        set b [expr {min($span - 0.13, $pitch * $k + 1.305)}]
+        rect metal1 [expr {$x0 + $a}] $low [expr {$x0 + $b}] $high
+        rect metal1 [expr {$x0 + 0.13}] [expr {$y0 + $a}] [expr {$x0 + $span - 0.13}] [expr {$y0 + $b}]
+    }
+    for {set i 0} {$i < 3} {incr i} {
+        for {set j 0} {$j < 3} {incr j} {
+            set tx [expr {$x0 + $pitch * $i}]
+            set ty [expr {$y0 + $pitch * $j}]
+            foreach cx {1.04 5.49} {
+                rect viali [expr {$tx + $cx}] [expr {$ty + 1.6}] [expr {$tx + $cx + 0.17}] [expr {$ty + 5.1}]
+            }
+            rect viali [expr {$tx + 0.3}] [expr {$ty + 1.6}] [expr {$tx + 0.47}] [expr {$ty + 5.1}]
+        }
+    }
+}
+
 # Open an empty cell in a folder of its own under build/layout
 # Each block keeps its own folder, because load would read an old .mag and the
 # kit's generated subcells of two blocks could share a name.

@@ -120,14 +120,7 @@ wire metal2 $vdd_x $rail_y $vdd_x $mpd_top
 via via1 $vdd_x $rail_y
 via via1 $vdd_x $mpd_top
 
-# Close the NMOS diodes from the inner strip to the gate bar
-proc diode {name} {
-    set x [strip $name 1]
-    rect metal1 [expr {$x - 0.115}] [expr {[gate $name top] - 0.3}] \
-        [expr {$x + 0.115}] [expr {[bar $name] + 0.115}]
-    rect metal1 [expr {[gate $name right] - 0.5}] [expr {[bar $name] - 0.115}] \
-        [expr {$x + 0.115}] [expr {[bar $name] + 0.115}]
-}
+# Close the NMOS diodes
 diode MNS
 diode MND
 

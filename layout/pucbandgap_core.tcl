@@ -425,24 +425,8 @@ foreach {i j} {0 0  2 0  0 2  2 2} {
 }
 
 # Mesh vss over the pnp rings
-set q_lo [expr {$q_y0 + 0.13}]
+pnp_mesh $q_x0 $q_y0 $pnp_pitch $pnp_size
 set q_hi [expr {$q_y0 + $pnp_span - 0.13}]
-for {set k 0} {$k <= 3} {incr k} {
-    set a [expr {max(0.13, $pnp_pitch * $k - 1.045)}]
-    set b [expr {min($pnp_span - 0.13, $pnp_pitch * $k + 1.305)}]
-    rect metal1 [expr {$q_x0 + $a}] $q_lo [expr {$q_x0 + $b}] $q_hi
-    rect metal1 [expr {$q_x0 + 0.13}] [expr {$q_y0 + $a}] [expr {$q_x0 + $pnp_span - 0.13}] [expr {$q_y0 + $b}]
-}
-for {set i 0} {$i < 3} {incr i} {
-    for {set j 0} {$j < 3} {incr j} {
-        set tx [expr {$q_x0 + $pnp_pitch * $i}]
-        set ty [expr {$q_y0 + $pnp_pitch * $j}]
-        foreach cx {1.04 5.49} {
-            rect viali [expr {$tx + $cx}] [expr {$ty + 1.6}] [expr {$tx + $cx + 0.17}] [expr {$ty + 5.1}]
-        }
-        rect viali [expr {$tx + 0.3}] [expr {$ty + 1.6}] [expr {$tx + 0.47}] [expr {$ty + 5.1}]
-    }
-}
 
 # Strap the switch and pnp rings to the array ring
 set strap_lo [expr {$row_top - 0.4}]

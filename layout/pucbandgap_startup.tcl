@@ -39,15 +39,6 @@ proc channel_mid {name} {
     return [expr {([gate $name bottom] + [gate $name top]) / 2.0}]
 }
 
-# Close a diode from the inner strip to the gate bar
-proc diode {name} {
-    set x [strip $name 1]
-    rect metal1 [expr {$x - 0.115}] [expr {[gate $name top] - 0.3}] \
-        [expr {$x + 0.115}] [expr {[bar $name] + 0.115}]
-    rect metal1 [expr {[gate $name right] - 0.5}] [expr {[bar $name] - 0.115}] \
-        [expr {$x + 0.115}] [expr {[bar $name] + 0.115}]
-}
-
 # Stack the kick chain rows on shared ring bars
 # The strips of each row stay unwired, so its three fingers are three units
 # in series, and the rows are joined end to end.
@@ -160,24 +151,7 @@ rect metal1 [expr {$q_x0 + $pnp_span - 0.5}] [expr {$q_y0 + 5.0}] \
     [expr {$res_left + 0.1}] [expr {$q_y0 + 7.0}]
 
 # Mesh vss over the pnp rings
-set q_lo [expr {$q_y0 + 0.13}]
-set q_hi [expr {$q_y0 + $pnp_span - 0.13}]
-for {set k 0} {$k <= 3} {incr k} {
-    set a [expr {max(0.13, $pnp_pitch * $k - 1.045)}]
-    set b [expr {min($pnp_span - 0.13, $pnp_pitch * $k + 1.305)}]
-    rect metal1 [expr {$q_x0 + $a}] $q_lo [expr {$q_x0 + $b}] $q_hi
-    rect metal1 [expr {$q_x0 + 0.13}] [expr {$q_y0 + $a}] [expr {$q_x0 + $pnp_span - 0.13}] [expr {$q_y0 + $b}]
-}
-for {set i 0} {$i < 3} {incr i} {
-    for {set j 0} {$j < 3} {incr j} {
-        set tx [expr {$q_x0 + $pnp_pitch * $i}]
-        set ty [expr {$q_y0 + $pnp_pitch * $j}]
-        foreach cx {1.04 5.49} {
-            rect viali [expr {$tx + $cx}] [expr {$ty + 1.6}] [expr {$tx + $cx + 0.17}] [expr {$ty + 5.1}]
-        }
-        rect viali [expr {$tx + 0.3}] [expr {$ty + 1.6}] [expr {$tx + 0.47}] [expr {$ty + 5.1}]
-    }
-}
+pnp_mesh $q_x0 $q_y0 $pnp_pitch $pnp_size
 
 # Join the nine emitters on ns with a metal2 grid
 set qx {}

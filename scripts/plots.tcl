@@ -404,6 +404,16 @@ proc plots::load_psr {run_folder values corners} {
     return $runs
 }
 
+# Read a transient that a bench wrote on a 1 us grid from 0 to stop us
+proc plots::read_curve {path names stop} {
+    set rows [plots::read_table $path $names]
+    set count [expr {$stop + 1}]
+    if {[llength $rows] != $count || [lindex $rows 0 0] != 0 || ![plots::near [lindex $rows end 0] [expr {$stop * 1e-6}] 1e-6]} {
+        error "$path has [llength $rows] points, expected $count from 0 to $stop us"
+    }
+    return $rows
+}
+
 # Check the start-up transients at every corner
 proc plots::load_startup {run_folder values corners} {
     set names [lmap corner $corners {dict get $corner name}]
@@ -415,10 +425,7 @@ proc plots::load_startup {run_folder values corners} {
     foreach run [plots::row_runs $values startup_vref_peak $names] {
         set folder [file join $run_folder spec startup [dict get $run folder]]
         set path [file join $folder startup.dat]
-        set rows [plots::read_table $path {time vdd vref iptat1 iptat2}]
-        if {[llength $rows] != 401 || [lindex $rows 0 0] != 0 || ![plots::near [lindex $rows end 0] 400e-6 1e-6]} {
-            error "$path has [llength $rows] points, expected 401 from 0 to 400 us"
-        }
+        set rows [plots::read_curve $path {time vdd vref iptat1 iptat2} 400]
         if {![dict exists $peaks [dict get $run where]]} {
             error "values.csv has no startup_iptat_peak figure at [dict get $run where]"
         }
@@ -434,10 +441,7 @@ proc plots::load_brownout {run_folder values corners} {
     foreach run [plots::row_runs $values brownout_recovery [lmap corner $corners {dict get $corner name}]] {
         set folder [file join $run_folder spec brownout [dict get $run folder]]
         set path [file join $folder brownout.dat]
-        set rows [plots::read_table $path {time vdd vref}]
-        if {[llength $rows] != 1401 || [lindex $rows 0 0] != 0 || ![plots::near [lindex $rows end 0] 1400e-6 1e-6]} {
-            error "$path has [llength $rows] points, expected 1401 from 0 to 1400 us"
-        }
+        set rows [plots::read_curve $path {time vdd vref} 1400]
         lappend runs [dict merge $run [dict create path $folder rows $rows \
             recover_us [tcl::mathfunc::max {*}[dict get $run values]]]]
     }
