@@ -148,7 +148,11 @@ injectors drew twice the trip current with the loop off. In attempt 3 the pull-u
 raised instead, and at 5.5 V it outgrew what the replica over one pnp unit can sink once
 the loop runs, so s never fell and the injectors stayed on. Nine pnp units under the
 replica lower its source by about VT ln 9 and let it sink three times the pull-up, which
-is attempt 4, the cell as built. It raises the supply current at 5 V and 27 C from
+is attempt 4, the cell as built. With the loop off (a dc run of the final start-up cell
+alone, vp and vpc held at their running values, at tt, ss and ff and at -40 and
+125 C), MI1 draws 0.81 to 1.67 uA at 3.0 V and 1.28 to 2.37 uA at 5.5 V, 1.36 to 1.59
+times more at the top of the supply, and at most 2.37 uA at ff, 5.5 V, 125 C against a
+pull-up of 2.64 uA there. It raises the supply current at 5 V and 27 C from
 5.77 to 8.21 uA, because the reference and the pull-up keep running.
 
 Start-up release point, bounded injection
