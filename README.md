@@ -45,7 +45,10 @@ doc/records.rst keeps the model's records.
 ## Results
 
 The figures come from `signoff run` on each configuration in signoff/ on commit
-f2d9c49 on 2026-12-25, simulated with ngspice, and all five end in SIGNOFF PASS.
+f2d9c49 on 2026-12-25, simulated with ngspice, and all five end in SIGNOFF PASS. CI
+(`bash .ci/run` on a clean clone with shared/ beside it) on commit 08bc624, which only
+shares drawing procedures between the layout scripts and draws the same GDS, gave the
+same values.csv for the whole circuit and SIGNOFF PASS on all five.
 In signoff/pucbandgap.toml every block is the netlist that Magic extracted from its
 layout (capacitance only), and the top level adds its estimated wire loads. In a
 block's own configuration that block is extracted, and the other blocks run as their
@@ -145,9 +148,10 @@ and runs its records into build/records/ (about 10 minutes), and `make plots` dr
 datasheet's plots into doc/ from the last whole sign-off run and those records. `make
 plots` installs gnuplot when it is missing.
 
-`bash .ci/run` installs the missing system packages, runs both with an empty home
-folder and prints `signoff/pending`. On a clean clone with 8 cores it took 14 min 44 s (commit 0f6589d),
-most of it in the whole-circuit sign-off. While you work on one bench,
+`bash .ci/run` installs the missing system packages, builds the netlists and the four
+layouts, runs both with an empty home folder and prints `signoff/pending`. On a clean
+clone with 8 cores it took 8 min 32 s (commit 08bc624), most of it in the
+whole-circuit sign-off. While you work on one bench,
 `signoff sim signoff/pucbandgap.toml BENCH --corner tt` runs it alone.
 
 ## Layout of the project
