@@ -31,7 +31,8 @@ capacitor from vp to vdd holds VREF through fast supply edges. The start-up sens
 loop through a replica of MN2 over its own pnp array. Until the replica sinks the
 pull-up's current, two injectors pull vp and vpc low, each bounded to 0.9 of a pull-up
 that comes from a small self-biased reference and hardly moves with the supply, so
-VREF and the PTAT outputs do not overshoot at power-up. All four blocks are drawn in
+VREF stays below 1.30 V and the PTAT outputs below twice their final current at
+power-up. All four blocks are drawn in
 Magic, and every row runs on the four extracted blocks with only the top level's
 wiring in SPICE, which carries estimated wire loads.
 
@@ -46,9 +47,10 @@ doc/records.rst keeps the model's records.
 
 The figures come from `signoff run` on each configuration in signoff/ on commit
 f2d9c49 on 2026-12-25, simulated with ngspice, and all five end in SIGNOFF PASS. CI
-(`bash .ci/run` on a clean clone with shared/ beside it) on commit 08bc624, which only
-shares drawing procedures between the layout scripts and draws the same GDS, gave the
-same values.csv for the whole circuit and SIGNOFF PASS on all five.
+(`bash .ci/run` on a clean clone with shared/ beside it) on commit 08bc624, which since
+then changed only documents, plots and drawing procedures shared between the layout
+scripts (the same GDS), gave the same values.csv for the whole circuit and SIGNOFF
+PASS on all five.
 In signoff/pucbandgap.toml every block is the netlist that Magic extracted from its
 layout (capacitance only), and the top level adds its estimated wire loads. In a
 block's own configuration that block is extracted, and the other blocks run as their
