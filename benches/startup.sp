@@ -43,7 +43,8 @@ let settle = vecmax(time * outside) * 1e6
 echo "vref at 400 us $&vref_end V, I1 $&i1_end A"
 
 * the figures stand only for a running loop in range
-if (i1_end > 0.5e-6) and (vref_end > 1.10) and (vref_end < 1.30)
+let valid = (i1_end gt 0.5e-6) and (vref_end gt 1.10) and (vref_end lt 1.30)
+if valid
   echo "settle_us = $&settle"
 else
   echo "settle_us = failed"
@@ -57,7 +58,7 @@ meas tran iptat1_max max i(vsense1)
 meas tran iptat2_max max i(vsense2)
 let iptat1_peak = iptat1_max / iptat1_final
 let iptat2_peak = iptat2_max / iptat2_final
-if (i1_end > 0.5e-6) and (vref_end > 1.10) and (vref_end < 1.30)
+if valid
   echo "vref_peak = $&vref_peak"
   echo "iptat_peak = $&iptat1_peak"
   echo "iptat_peak = $&iptat2_peak"
@@ -68,7 +69,7 @@ end
 
 * release: last time the injectors' gate drive stands above half its peak
 * A loop that never runs has no release, so the search is left out there.
-if (i1_end > 0.5e-6) and (vref_end > 1.10) and (vref_end < 1.30)
+if valid
   let drive = v(xdut.xstartup.s) - v(xdut.xstartup.ns)
   let drive_peak = vecmax(drive)
   let above = drive gt (drive_peak / 2)

@@ -611,7 +611,6 @@ proc plots::startup {runs caption} {
         "set key top right"]
     set curves {}
     foreach run $chosen {
-        set index [llength $curves]
         set color [plots::color [expr {[llength $curves] / 3}]]
         set path [plots::write_data startup_[dict get $run folder] \
             [lmap row [dict get $run rows] {list [expr {[lindex $row 0] * 1e6}] [lindex $row 1] [lindex $row 2] [lindex $row 3]}]]
@@ -689,11 +688,16 @@ proc plots::block_layout {block gds} {
         "view.set_config('background-color', '#ffffff')"
         "view.set_config('grid-visible', 'false')"
         "view.set_config('text-visible', 'false')"
-        "width, height = int(width), int(height)"
         "box = view.active_cellview().cell.dbbox()"
         "print('size %.2f %.2f' % (box.width(), box.height()))"
         "margin = 0.04 * max(box.width(), box.height())"
         "box = box.enlarged(margin, margin)"
+        ""
+        "# Shape the image like the block, with long pixels on its long side"
+        "long = int(long)"
+        "width = max(120, int(long * min(1.0, box.width() / box.height())))"
+        "height = max(120, int(long * min(1.0, box.height() / box.width())))"
+        "print('image %d %d' % (width, height))"
         "scale = max(box.width() / width, box.height() / height)"
         "center = box.center()"
         "target = pya.DBox(center.x - scale * width / 2, center.y - scale * height / 2,"
@@ -705,17 +709,14 @@ proc plots::block_layout {block gds} {
     } \n]
     close $channel
 
-    # Draw the raw image at the block's own shape, 900 pixels on its long side
-    set size [plots::gds_size $gds]
-    set long 900
-    set width [expr {max(120, int($long * min(1.0, [lindex $size 0] / [lindex $size 1])))}]
-    set height [expr {max(120, int($long * min(1.0, [lindex $size 1] / [lindex $size 0])))}]
     file delete $raw
-    if {[catch {exec klayout -zz -rd gds=$gds -rd props=$props -rd out=$raw \
-            -rd width=$width -rd height=$height -r $macro 2>@1} output]} {
+    if {[catch {exec klayout -zz -rd gds=$gds -rd props=$props -rd out=$raw -rd long=900 \
+            -r $macro 2>@1} output]} {
         error "klayout failed on $macro: $output"
     }
-    if {![regexp -line {^box (\S+) (\S+) (\S+) (\S+)$} $output -> left bottom right top] || ![file exists $raw]} {
+    if {![regexp -line {^box (\S+) (\S+) (\S+) (\S+)$} $output -> left bottom right top] ||
+            ![regexp -line {^image (\S+) (\S+)$} $output -> width height] ||
+            ![regexp -line {^size (\S+) (\S+)$} $output -> block_width block_height] || ![file exists $raw]} {
         error "klayout rendered no $block block: $output"
     }
     # Center the frame, whose height sets its width at one um a unit on both axes
@@ -726,22 +727,9 @@ proc plots::block_layout {block gds} {
         "set lmargin at screen [expr {0.5 - $frame / 2}]" "set rmargin at screen [expr {0.5 + $frame / 2}]" \
         "set tmargin at screen 0.92" "set bmargin at screen 0.14" \
         "plot [plots::quote $raw] binary filetype=png dx=$step dy=$step origin=([expr {$left + $step / 2}],[expr {$bottom + $step / 2}]) with rgbimage"]
-    set size [format "%.1f x %.1f um" {*}$size]
+    set size [format "%.1f x %.1f um" $block_width $block_height]
     return [plots::draw ${block}_layout "pucbandgap_$block as drawn, $size" \
         [plots::caption "make layout ($gds)" "drawn layout"] $body]
-}
-
-# Read a block's size in um with KLayout
-proc plots::gds_size {gds} {
-    set script "import pya\nlayout = pya.Layout()\nlayout.read(gds)\nbox = layout.top_cell().dbbox()\nprint('size %.3f %.3f' % (box.width(), box.height()))\n"
-    set macro [file join $plots::work size.py]
-    set channel [open $macro w]
-    puts -nonewline $channel $script
-    close $channel
-    if {[catch {exec klayout -zz -rd gds=$gds -r $macro 2>@1} output] || ![regexp -line {^size (\S+) (\S+)$} $output -> width height]} {
-        error "klayout gave no size for $gds: $output"
-    }
-    return [list $width $height]
 }
 
 # Read the arguments
