@@ -1,6 +1,6 @@
 # pucbandgap build
 
-CELLS := pucbandgap_core pucbandgap_bias pucbandgap_startup pucbandgap_trim
+CELLS := pucbandgap_core pucbandgap_bias pucbandgap_startup pucbandgap_trim pucbandgap_enable
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

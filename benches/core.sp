@@ -3,6 +3,7 @@ pucbandgap VREF at one trim code after a supply ramp
 .include $ROOT/build/pucbandgap_bias.spice
 .include $ROOT/build/pucbandgap_startup.spice
 .include $ROOT/build/pucbandgap_trim.spice
+.include $ROOT/build/pucbandgap_enable.spice
 .include $ROOT/spice/pucbandgap.spice
 
 * supply ramp through the board resistance
@@ -13,7 +14,10 @@ rsupply supply vdd 10
 .param code=16
 .include $ROOT/benches/trim_code.inc
 
-xdut vdd 0 vref iptat1 iptat2 trim4 trim3 trim2 trim1 trim0 pucbandgap
+* enable pin held high through 10 kOhm
+ren vdd en 10k
+
+xdut vdd 0 vref iptat1 iptat2 trim4 trim3 trim2 trim1 trim0 en pucbandgap
 
 * next-stage loads
 xgate 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2

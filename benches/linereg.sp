@@ -3,6 +3,7 @@ pucbandgap line regulation at codes 0, 16 and 31
 .include $ROOT/build/pucbandgap_bias.spice
 .include $ROOT/build/pucbandgap_startup.spice
 .include $ROOT/build/pucbandgap_trim.spice
+.include $ROOT/build/pucbandgap_enable.spice
 .include $ROOT/spice/pucbandgap.spice
 
 * supply through the board resistance, swept in dc
@@ -22,7 +23,10 @@ rtrim2 drive2 trim2 10k
 rtrim1 drive1 trim1 10k
 rtrim0 drive0 trim0 10k
 
-xdut vdd 0 vref iptat1 iptat2 trim4 trim3 trim2 trim1 trim0 pucbandgap
+* enable pin held high through 10 kOhm
+ren vdd en 10k
+
+xdut vdd 0 vref iptat1 iptat2 trim4 trim3 trim2 trim1 trim0 en pucbandgap
 
 * next-stage loads
 xgate 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2

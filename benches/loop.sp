@@ -12,10 +12,12 @@ rtrim1 0 trim1 10k
 rtrim0 0 trim0 10k
 
 * the top level with injection sources between vn and MN1's gate (vng)
-xcore vdd 0 vp vpc vn vng vnc vref iptat1 iptat2 b4 b3 b2 b1 b0 pucbandgap_core
+xcore vdd 0 vp vpc vn vng vnc vref iptat1 iptat2 b4 b3 b2 b1 b0 pd pucbandgap_core
 xbias vdd 0 vp vpc vnc pucbandgap_bias
-xstartup vdd 0 vn vp vpc vnc pucbandgap_startup
+xstartup vdd 0 vn vp vpc vnc pd pdb pucbandgap_startup
 xtrim vdd 0 trim4 trim3 trim2 trim1 trim0 b4 b3 b2 b1 b0 pucbandgap_trim
+xenable vdd 0 en pd pdb pucbandgap_enable
+ren vdd en 10k
 vprobe vng vn dc 0 ac 1
 iprobe 0 vn dc 0 ac 0
 

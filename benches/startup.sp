@@ -3,6 +3,7 @@ pucbandgap start-up from a supply ramp
 .include $ROOT/build/pucbandgap_bias.spice
 .include $ROOT/build/pucbandgap_startup.spice
 .include $ROOT/build/pucbandgap_trim.spice
+.include $ROOT/build/pucbandgap_enable.spice
 .include $ROOT/spice/pucbandgap.spice
 
 * supply ramp through the board resistance
@@ -16,7 +17,10 @@ rtrim2 0 trim2 10k
 rtrim1 0 trim1 10k
 rtrim0 0 trim0 10k
 
-xdut vdd 0 vref iptat1 iptat2 trim4 trim3 trim2 trim1 trim0 pucbandgap
+* enable pin held high through 10 kOhm
+ren vdd en 10k
+
+xdut vdd 0 vref iptat1 iptat2 trim4 trim3 trim2 trim1 trim0 en pucbandgap
 
 * next-stage loads
 xgate 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2
@@ -51,7 +55,7 @@ else
 end
 
 * peaks against final values
-meas tran vref_peak max v(vref)
+meas tran vref_max max v(vref)
 meas tran iptat1_final avg i(vsense1) from=350u to=400u
 meas tran iptat2_final avg i(vsense2) from=350u to=400u
 meas tran iptat1_max max i(vsense1)
@@ -59,7 +63,7 @@ meas tran iptat2_max max i(vsense2)
 let iptat1_peak = iptat1_max / iptat1_final
 let iptat2_peak = iptat2_max / iptat2_final
 if valid
-  echo "vref_peak = $&vref_peak"
+  echo "vref_peak = $&vref_max"
   echo "iptat_peak = $&iptat1_peak"
   echo "iptat_peak = $&iptat2_peak"
 else
@@ -67,12 +71,21 @@ else
   echo "iptat_peak = failed"
 end
 
+* firings: rising passes of the injectors' gate drive through half its peak
+let drive = v(xdut.xstartup.s) - v(xdut.xstartup.ns)
+let drive_peak = vecmax(drive)
+let above = drive gt (drive_peak / 2)
+let samples = length(above)
+let rises = mean(above[1,samples - 1] gt above[0,samples - 2]) * (samples - 1)
+if valid
+  echo "fires = $&rises"
+else
+  echo "fires = failed"
+end
+
 * release: last time the injectors' gate drive stands above half its peak
 * A loop that never runs has no release, so the search is left out there.
 if valid
-  let drive = v(xdut.xstartup.s) - v(xdut.xstartup.ns)
-  let drive_peak = vecmax(drive)
-  let above = drive gt (drive_peak / 2)
   let release_time = vecmax(time * above)
   if release_time > 399u
     let release_time = 399u

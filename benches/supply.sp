@@ -12,7 +12,10 @@ rtrim2 0 trim2 10k
 rtrim1 0 trim1 10k
 rtrim0 0 trim0 10k
 
-xdut vdd 0 vref iptat1 iptat2 trim4 trim3 trim2 trim1 trim0 pucbandgap
+* enable pin held high through 10 kOhm
+ren vdd en 10k
+
+xdut vdd 0 vref iptat1 iptat2 trim4 trim3 trim2 trim1 trim0 en pucbandgap
 
 * next-stage loads
 xgate 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2

@@ -436,7 +436,7 @@ proc modelfit::string_deck {header netlist data capacitance} {
         "* bare cores with the cascodes off and the loop switches on" \
         "vsupply vdd 0 {vdd}"
     foreach name {first second} {
-        lappend lines "x$name vdd 0 vp$name vdd 0 vdd vdd vref$name 0 0 b4 b3 b2 b1 b0 pucbandgap_core"
+        lappend lines "x$name vdd 0 vp$name vdd 0 vdd vdd vref$name 0 0 b4 b3 b2 b1 b0 0 pucbandgap_core"
     }
     lappend lines "" "* test currents into R1 and R2"
     foreach name {first second} currents $string_currents {
@@ -544,8 +544,8 @@ proc modelfit::pnp_deck {header netlist data currents} {
     lappend lines "" \
         "* bare cores with the cascodes off, the loop switches on and the trim segments bypassed" \
         "vsupply vdd 0 {vdd}" \
-        "xfirst vdd 0 vp1 vdd 0 vdd vdd vref1 0 0 vdd vdd vdd vdd vdd pucbandgap_core" \
-        "xsecond vdd 0 vp2 vdd 0 vdd vdd vref2 0 0 vdd vdd vdd vdd vdd pucbandgap_core" "" \
+        "xfirst vdd 0 vp1 vdd 0 vdd vdd vref1 0 0 vdd vdd vdd vdd vdd 0 pucbandgap_core" \
+        "xsecond vdd 0 vp2 vdd 0 vdd vdd vref2 0 0 vdd vdd vdd vdd vdd 0 pucbandgap_core" "" \
         "* emitter currents as tables of temperature" \
         "bq1first 0 force1 i = $table" \
         "vq1first force1 vp1 0" \

@@ -46,7 +46,10 @@ proc tempco::deck {header netlist top guesses data} {
         lappend lines "etrim$bit drive$bit 0 vdd 0 {bit$bit}" "rtrim$bit drive$bit trim$bit 10k"
     }
     lappend lines "" \
-        "xdut vdd 0 vref iptat1 iptat2 trim4 trim3 trim2 trim1 trim0 pucbandgap" \
+        "* enable pin held high through 10 kOhm" \
+        "ren vdd en 10k" \
+        "" \
+        "xdut vdd 0 vref iptat1 iptat2 trim4 trim3 trim2 trim1 trim0 en pucbandgap" \
         "" \
         "* next-stage loads" \
         "xgate 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2" \
