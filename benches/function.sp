@@ -55,11 +55,23 @@ let mp2_vsd = v(vdd) - v(xdut.xcore.p2)
 let mp2c_vsd = v(xdut.xcore.p2) - v(xdut.vn)
 let mn1_vds = v(xdut.xcore.a1) - v(xdut.xcore.na)
 let mn1c_vds = v(xdut.vp) - v(xdut.xcore.a1)
-meas tran mp3_vsd avg mp3_vsd from=130u to=150u
-meas tran mpb1_vsd avg mpb1_vsd from=130u to=150u
-meas tran mp2_vsd avg mp2_vsd from=130u to=150u
-meas tran mp2c_vsd avg mp2c_vsd from=130u to=150u
-meas tran mn1_vds avg mn1_vds from=130u to=150u
-meas tran mn1c_vds avg mn1c_vds from=130u to=150u
+meas tran mp3_vsd_avg avg mp3_vsd from=130u to=150u
+meas tran mpb1_vsd_avg avg mpb1_vsd from=130u to=150u
+meas tran mp2_vsd_avg avg mp2_vsd from=130u to=150u
+meas tran mp2c_vsd_avg avg mp2c_vsd from=130u to=150u
+meas tran mn1_vds_avg avg mn1_vds from=130u to=150u
+meas tran mn1c_vds_avg avg mn1c_vds from=130u to=150u
+meas tran vpc_avg avg v(xdut.vpc) from=130u to=150u
+meas tran vnc_avg avg v(xdut.vnc) from=130u to=150u
+
+* mirror and pair headroom, for a running loop only
+if i1 > 0.5e-6
+  echo "mirror_vsd = $&mp2_vsd_avg"
+  echo "mirror_vsd = $&mp3_vsd_avg"
+  echo "mn1_vds = $&mn1_vds_avg"
+else
+  echo "mirror_vsd = failed"
+  echo "mn1_vds = failed"
+end
 .endc
 .end

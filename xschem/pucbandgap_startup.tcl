@@ -73,5 +73,6 @@ mos n MXN 800 1900 vn pd vss vss 0.42 8 {pulls vn to vss}
 mos n MXNC 1200 1900 vnc pd vss vss 0.42 8 {pulls vnc to vss}
 mos n MXB 1600 1900 nb pd vss vss 0.42 8 {holds the reference off}
 mos n MXS 2000 1900 s pd vss vss 0.42 8 {holds the injectors off}
+mos n MXNS 2400 1900 ns pd vss vss 0.42 8 {holds the replica's source, which vn's fall would push below vss}
 
 write_schematic $out
