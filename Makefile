@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout test signoff records plots clean
+.PHONY: all netlists layout test signoff records plots supply-table clean
 
 all: netlists
 
@@ -62,6 +62,14 @@ DRAWS ?= build/records/draws.txt
 plots:
 	command -v gnuplot >/dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
 	tclsh scripts/plots.tcl $(DRAWS)
+
+# split the supply current by block on the schematics, at tt and 5 V and at ff_hot
+# (5.5 V, 125 C), for the datasheet; the runs go to build/supply_table/
+supply-table: netlists
+	signoff sim signoff/pucbandgap.toml supply_blocks --schematic --corner tt --at vdd=5.0 \
+	    --out build/supply_table/tt
+	signoff sim signoff/pucbandgap.toml supply_blocks --schematic --corner ff_hot \
+	    --out build/supply_table/ff_hot
 
 clean:
 	rm -rf build

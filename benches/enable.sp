@@ -47,9 +47,9 @@ meas tran idd_ramp avg i(vsupply) from=140u to=150u
 meas tran idd_off avg i(vsupply) from=920u to=970u
 meas tran vref_disabled max v(vref) from=0 to=150u
 let off_na = -idd_off * 1e9
+echo "off level after en falls: $&off_na nA"
 let ramp_excess_na = abs(idd_off - idd_ramp) * 1e9
 echo "ramp with en low: vref at most $&vref_disabled V, $&ramp_excess_na nA above the off level"
-echo "off_na = $&off_na"
 echo "ramp_vref = $&vref_disabled"
 echo "ramp_excess_na = $&ramp_excess_na"
 

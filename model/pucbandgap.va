@@ -3,10 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module pucbandgap_model(vdd, vss, vref, iptat1, iptat2, trim4, trim3, trim2, trim1, trim0);
+module pucbandgap_model(vdd, vss, vref, iptat1, iptat2, trim4, trim3, trim2, trim1, trim0, en);
     inout vdd, vss, vref, iptat1, iptat2;
-    input trim4, trim3, trim2, trim1, trim0;
-    electrical vdd, vss, vref, iptat1, iptat2, trim4, trim3, trim2, trim1, trim0;
+    input trim4, trim3, trim2, trim1, trim0, en;
+    electrical vdd, vss, vref, iptat1, iptat2, trim4, trim3, trim2, trim1, trim0, en;
 
     // Q2 base-emitter voltage
     parameter real vbe_vg0 = 1.12;
@@ -71,6 +71,7 @@ module pucbandgap_model(vdd, vss, vref, iptat1, iptat2, trim4, trim3, trim2, tri
     parameter real iq_a0 = 3.5e-6;
     parameter real iq_a1 = 0.0;
     parameter real iq_a2 = 0.0;
+    parameter real iq_off = 0.0 from [0:inf);
 
     // output and pins
     parameter real cout = 7.7e-12 from [0:inf);
@@ -86,7 +87,7 @@ module pucbandgap_model(vdd, vss, vref, iptat1, iptat2, trim4, trim3, trim2, tri
     parameter real mm_kp1 = 0.0;
     parameter real mm_kp2 = 0.0;
 
-    real T, tref, dT, VT, supply;
+    real T, tref, dT, VT, supply, on;
     real bit4, bit3, bit2, bit1, bit0;
     real VBE2, dVBE, Vos, rho, k3, R1, x, loop, I1, vref_target;
     real kp1, kp2, iq;
@@ -105,6 +106,10 @@ module pucbandgap_model(vdd, vss, vref, iptat1, iptat2, trim4, trim3, trim2, tri
         bit2 = 0.5 * (1 + tanh((V(trim2, vss) - supply / 2) / vlogic));
         bit1 = 0.5 * (1 + tanh((V(trim1, vss) - supply / 2) / vlogic));
         bit0 = 0.5 * (1 + tanh((V(trim0, vss) - supply / 2) / vlogic));
+
+        // Read the enable pin
+        // The IP runs in proportion to this smooth step, with no timer or event.
+        on = 0.5 * (1 + tanh((V(en, vss) - supply / 2) / vlogic));
 
         // Bipolar voltages
         VBE2 = vbe_vg0 - (vbe_vg0 - vbe_ref) * T / tref - vbe_xti * VT * ln(T / tref) + vbe_c2 * dT * dT;
@@ -129,19 +134,19 @@ module pucbandgap_model(vdd, vss, vref, iptat1, iptat2, trim4, trim3, trim2, tri
         vref_target = VBE2 + x + VT * ln(loop / (loop - mm_vos))
             + k3 * (1 + mm_k3) * rho * (1 + mm_rho) * loop + lr * (supply - vdd_fit);
 
-        // Drive vref through R2
-        I(vref, vss) <+ (V(vref, vss) - vref_target) / (rho * R1);
+        // Drive vref through R2, toward vss in power-down
+        I(vref, vss) <+ (V(vref, vss) - on * vref_target) / (rho * R1);
         I(vref, vss) <+ cout * ddt(V(vref, vss));
 
         // Source the PTAT outputs
         // tanh(3 v / vcomp) holds 99.5 % of the current at vcomp of headroom.
         kp1 = (kp1_a0 + kp1_a1 * dT + kp1_a2 * dT * dT) * (1 + mm_kp1);
         kp2 = (kp2_a0 + kp2_a1 * dT + kp2_a2 * dT * dT) * (1 + mm_kp2);
-        I(vdd, iptat1) <+ I1 * kp1 * tanh(3 * V(vdd, iptat1) / vcomp);
-        I(vdd, iptat2) <+ I1 * kp2 * tanh(3 * V(vdd, iptat2) / vcomp);
+        I(vdd, iptat1) <+ on * I1 * kp1 * tanh(3 * V(vdd, iptat1) / vcomp);
+        I(vdd, iptat2) <+ on * I1 * kp2 * tanh(3 * V(vdd, iptat2) / vcomp);
 
         // Draw the bias current
         iq = iq_a0 + iq_a1 * dT + iq_a2 * dT * dT;
-        I(vdd, vss) <+ iq;
+        I(vdd, vss) <+ on * iq + (1 - on) * iq_off;
     end
 endmodule

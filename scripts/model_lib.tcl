@@ -84,7 +84,8 @@ proc model::bench {header card codes} {
             set level [expr {($code >> $bit) & 1 ? "vdd_$code" : "0"}]
             lappend lines "rtrim${bit}_$code $level trim${bit}_$code 10k"
         }
-        lappend lines "nbandgap_$code vdd_$code 0 vref_$code iptat1_$code iptat2_$code $pins $card_name" \
+        lappend lines "ren_$code vdd_$code en_$code 10k" \
+            "nbandgap_$code vdd_$code 0 vref_$code iptat1_$code iptat2_$code $pins en_$code $card_name" \
             "xgate_$code 0 vref_$code 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2" \
             "cwire_$code vref_$code 0 0.5p" \
             "vsense1_$code iptat1_$code load1_$code 0" \

@@ -448,6 +448,19 @@ proc plots::load_brownout {run_folder values corners} {
     return $runs
 }
 
+# Check the enable runs
+proc plots::load_enable {run_folder values corners} {
+    set runs {}
+    foreach run [plots::row_runs $values enable_settle [lmap corner $corners {dict get $corner name}]] {
+        set folder [file join $run_folder spec enable [dict get $run folder]]
+        set path [file join $folder enable.dat]
+        set rows [plots::read_curve $path {time vdd en vref iptat1 idd} 970]
+        lappend runs [dict merge $run [dict create path $folder rows $rows \
+            settle_us [tcl::mathfunc::max {*}[dict get $run values]]]]
+    }
+    return $runs
+}
+
 # Check the model draws
 # The table of scripts/records.tcl opens with comment lines and a column line, and each row
 # holds the draw, the best code with its tempco and VREF, the single-trim code with its
@@ -646,6 +659,30 @@ proc plots::brownout {runs caption} {
     return [dict get $slowest where]
 }
 
+# Draw the enable run with the slowest start from en
+proc plots::enable {runs caption} {
+    variable degree
+    set slowest [lindex $runs 0]
+    foreach run $runs {
+        if {[dict get $run settle_us] > [dict get $slowest settle_us]} {
+            set slowest $run
+        }
+    }
+    regexp {temp=(\S+) vdd=(\S+)} [dict get $slowest where] -> temperature supply
+    set path [plots::write_data enable \
+        [lmap row [dict get $slowest rows] {list [expr {[lindex $row 0] * 1e6}] [lindex $row 1] [lindex $row 2] [lindex $row 3] [lindex $row 4]}]]
+    set body [list "set xlabel 'Time (us)'" "set ylabel 'Voltage (V)'" "set y2label 'iptat1 (uA)'" \
+        "set xrange \[0:970\]" "set yrange \[0:6\]" "set y2range \[0:3\]" "set ytics nomirror" "set y2tics" \
+        "set key top right" \
+        [plots::plot [list \
+            "[plots::quote $path] using 1:4 with lines lw 2 lc rgb '[plots::color 0]' title [plots::quote [format "VREF, within 1 %% %.1f us after en rises" [dict get $slowest settle_us]]]" \
+            "[plots::quote $path] using 1:5 axes x1y2 with lines lw 1 dt 3 lc rgb '[plots::color 0]' title 'iptat1'" \
+            "[plots::quote $path] using 1:3 with lines lw 1 lc rgb '[plots::color 1]' title 'en'" \
+            "[plots::quote $path] using 1:2 with lines lw 1 dt 2 lc rgb '[plots::color 2]' title 'VDD'"]]]
+    plots::draw enable "Ramp with en low, en high at 150 us, low for 2 us and 20 us, low again at 770 us, [dict get $slowest corner], $temperature $degree, $supply V" $caption $body
+    return [dict get $slowest where]
+}
+
 proc plots::tempco_histogram {values path} {
     variable degree
     set sorted [lsort -real $values]
@@ -759,7 +796,7 @@ cd $root
 set name [file rootname [file tail $config]]
 set run_folder [file join build signoff $name]
 set plots::work [file join build plots]
-set blocks {core bias startup trim}
+set blocks {core bias startup trim enable}
 set source "signoff run $config"
 
 # Check every input before any plot
@@ -785,6 +822,7 @@ if {[catch {
     set psr_runs [plots::load_psr $run_folder $values $corners]
     set startup_runs [plots::load_startup $run_folder $values $corners]
     set brownout_runs [plots::load_brownout $run_folder $values $corners]
+    set enable_runs [plots::load_enable $run_folder $values $corners]
     set draw_values [plots::load_draws $draws_path]
     foreach block $blocks {
         set gds [file join build layout pucbandgap_$block.gds]
@@ -794,7 +832,7 @@ if {[catch {
     }
 
     set netlists [dict create]
-    foreach {bench runs} [list tempco $tempco_runs linereg $linereg_runs psr $psr_runs startup $startup_runs brownout $brownout_runs] {
+    foreach {bench runs} [list tempco $tempco_runs linereg $linereg_runs psr $psr_runs startup $startup_runs brownout $brownout_runs enable $enable_runs] {
         dict set netlists $bench [plots::shared_netlist [lmap run $runs {dict get $run path}]]
     }
 } message]} {
@@ -828,6 +866,9 @@ if {[catch {
     set shown [plots::brownout $brownout_runs [plots::caption $source [dict get $netlists brownout]]]
     puts "plots: brownout.png, $shown"
 
+    set shown [plots::enable $enable_runs [plots::caption $source [dict get $netlists enable]]]
+    puts "plots: enable.png, $shown"
+
     foreach block $blocks {
         set gds [file join build layout pucbandgap_$block.gds]
         plots::block_layout $block $gds
@@ -838,8 +879,8 @@ if {[catch {
 }
 
 # Copy the whole set into place
-set names {vref_temperature vref_supply psr_frequency startup brownout vref_code tempco_histogram
-    core_layout bias_layout startup_layout trim_layout}
+set names {vref_temperature vref_supply psr_frequency startup brownout enable vref_code tempco_histogram
+    core_layout bias_layout startup_layout trim_layout enable_layout}
 file mkdir $out
 foreach picture $names {
     file copy -force [file join $plots::work $picture.png] [file join $out $picture.png]

@@ -226,4 +226,32 @@ test draws-card {an mm_vos draw moves VREF at 27 C by k3 rho mm_vos and VBE2's s
     file delete -force $folder
 } -result {{} 16 16}
 
+test enable-card {the made-up card turns VREF and the PTAT outputs off with en low and gives its equation with en high} -body {
+    set folder [fresh_folder model_enable]
+    puts "model: running the made-up card with en low, then high"
+    set osdi [model::compile [file join $root model pucbandgap.va] [file join $folder pucbandgap.osdi]]
+    set header [model::header tt 3.3 [file join $folder header.spice]]
+    set deck [write_text [file join $folder enable.sp] [join [list "model enable" \
+        ".include \"$header\"" ".include \"[file join $cases model_card.mod]\"" \
+        "vsupply vdd 0 3.3" "ven drive 0 0" "ren drive en 10k" \
+        "rtrim4 vdd t4 10k" "rtrim3 0 t3 10k" "rtrim2 0 t2 10k" "rtrim1 0 t1 10k" "rtrim0 0 t0 10k" \
+        "nbandgap vdd 0 vref i1 i2 t4 t3 t2 t1 t0 en pucbandgap_fit" \
+        "vsense1 i1 0 0" "vsense2 i2 0 0" \
+        ".control" "pre_osdi $osdi" \
+        "op" "set low_vref = \$&v(vref)" "set low_i1 = \$&i(vsense1)" \
+        "alter ven dc=3.3" "op" "set high_vref = \$&v(vref)" "set high_i1 = \$&i(vsense1)" \
+        "echo \"enable: \$low_vref \$low_i1 \$high_vref \$high_i1\"" ".endc" ".end"] \n]\n]
+    model::run $deck [file join $folder enable.log]
+    set channel [open [file join $folder enable.log]]
+    set log [read $channel]
+    close $channel
+    if {![regexp {enable: (\S+) (\S+) (\S+) (\S+)} $log -> low_vref low_i1 high_vref high_i1]} {
+        error "the enable deck printed no figures"
+    }
+    list [expr {abs($low_vref) < 1e-3}] [expr {abs($low_i1) < 1e-9}] \
+        [expr {abs($high_vref - [card_vref 16]) < 10e-6}] [expr {$high_i1 > 0.5e-6}]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 1 1}
+
 cleanupTests
