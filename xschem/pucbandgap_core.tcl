@@ -129,14 +129,15 @@ note 0 2380 {across R2, because a larger filter to vss takes Q2's current while 
 # vp follows a supply edge through its gate capacitance to vdd
 mos p MCP 0 2500 vdd vp vdd vdd 300 10 {about 9 pF, so vp follows a supply edge}
 
-# power-down pull-downs on both plates of the filter and on node A
+# power-down pull-downs on both plates of the filter, node A and a1
 # Node B goes down with vref, and ten times harder, because the filter would
 # otherwise push it about 0.7 V below ground into the substrate beside the pnp
-# array. Node A is held too, because vn's fall couples the pair's gate charge
-# into it once Q1 stops conducting. Each leaks into a node that sets VREF while
-# the loop runs, so each is long.
+# array. Node A and MN1's drain a1 are held too, because the falls of vn and vnc
+# couple the gate charge of MN1 and MN1C into them once Q1 stops conducting. Each
+# leaks into a node of the loop while it runs, so each is long.
 mos n MDR 400 2500 vref pd vss vss 0.42 20 {pulls vref to vss in power-down, slowly}
 mos n MDB 800 2500 nb pd vss vss 0.42 2 {pulls node B down with vref}
 mos n MDA 1200 2500 na pd vss vss 0.42 8 {holds node A at vss}
+mos n MDC 1600 2500 a1 pd vss vss 0.42 8 {holds MN1's drain at vss}
 
 write_schematic $out
