@@ -514,3 +514,176 @@ also met a second failure of its own: the release search found no time when the 
 never ran, and that failed measure voided the run. The search now runs only for a
 running loop, and the fault leaves the startup rows without a settle time.
 
+
+Supply current by block, before the power-down work
+---------------------------------------------------
+
+The bounded start-up drew 8.49 uA at tt, 5 V and 27 C (extracted, the supply row of
+the last whole run). Two thirds of it was overhead: the bias stack took 3.3 uA (MPS,
+MPN and the vpc diode MPD at 1.1 uA each), and the start-up took 3.0 uA, because its
+pull-up MPU, the self-biased reference behind it and the kick chain kept running once
+the loop did, and the replica sank MPU's current into its pnp array for good.
+
+Start-up that turns itself off
+------------------------------
+
+The replica's second unit MSb now drains the reference's diode node nb instead of s.
+Once vn stands where MN1 carries the loop, MSb pulls nb below MNB's threshold, and the
+reference, the pull-up and the injectors stop together. When the loop stops (a
+brown-out or power-down), vn falls, the replica lets go and the kick chain starts the
+reference again, so there is no state to reset. The kick chain is the only part that
+keeps running. Its gates moved from ns to pd, the enable buffer's driven output, which
+turns it off in power-down and keeps its gate-to-well capacitance off every
+high-impedance node.
+
+A chain of long PMOS with its gates at 0 V carries a current that hardly depends on
+the supply or the corner. An operating point of the chain alone into a diode (ngspice
+on a scratch deck, by hand) gave:
+
+=====  =========  =========  ==========
+units  tt, 5 V    ss_cold    ff_hot
+=====  =========  =========  ==========
+12     0.339 uA   0.109 uA   0.358 uA
+24     0.169 uA   0.054 uA   0.178 uA
+48     0.084 uA   0.027 uA   0.089 uA
+=====  =========  =========  ==========
+
+The first cut had 36 units, about 0.1 uA, and the start-up block drew 0.155 uA at tt,
+5 V and 27 C (supply_blocks deck on the schematics). The startup row then read 96.0 us
+at ss_cold and 125 C on the schematic, 4 us from its limit. The chain is a distributed
+RC line of about 75 MOhm of channel against 0.9 pF of gate, and on its own it reached
+half its final current 8 us after the end of a 10 us ramp at ss and 3.0 V (transient
+of the chain alone, by hand). Until then the reference could not start. The chain was
+cut to 24 units, which starts the reference about 10 us sooner. The startup row reads
+84.9 us there, and the start-up block draws 0.22 uA, within its 0.3 uA budget but above
+the 0.1 uA planned for the chain. Every start-up and enable run fires the injectors
+exactly once (own rows startup_fires and enable_fires).
+
+Bias stack at its budget
+------------------------
+
+Each copy of the mirror in the bias stack (MPS, MPN) became three 4/20 um devices in
+series, a quarter of the current of one 5/20 um device. Their cascodes and the NMOS
+mirror were cut to a quarter of their W/L, and each diode was lengthened four times
+(MPD as four 0.5/9.5 um devices, MND as four 0.5/12 um), so that every device keeps its
+current density and vpc and vnc move by at most 20 mV at every corner and temperature.
+The same rows before and after the cut, with every block extracted (``signoff sim``
+with the old and the new bias GDS, the bounded start-up, run by hand):
+
+=====================================  ===============  ===============
+figure, worst corner                   before           after
+=====================================  ===============  ===============
+MP2 and MP3 stacks, -40 C (V)          0.500 to 0.595   0.508 to 0.602
+MP2 and MP3 stacks, 125 C (V)          0.999 to 1.131   0.985 to 1.127
+MN1 drain-source, -40 C (V)            0.355 to 0.412   0.361 to 0.417
+line_regulation (mV/V)                 0.195 to 0.445   0.184 to 0.420
+bias_line_regulation (mV/V)            0.179 to 0.324   0.181 to 0.300
+supply_edge (mV)                       18.9 to 28.42    18.5 to 28.65
+supply current, tt, 5 V (uA)           8.49             6.01
+bias stack, tt, 5 V (uA)               3.31             0.84
+tempco at ss_cold (ppm/C)              20.69            21.07
+=====================================  ===============  ===============
+
+The headroom rows mirror_headroom and mirror_headroom_hot take the MP2 stack's
+saturation voltage plus 0.1 V from a schematic run at ss_cold before the cut, with
+device probes (0.315 V at -40 C and 0.563 V at 125 C). Three failures were met on the
+way. A single 1.2/20 um copy fell in another model bin than the core's 5/20 um units
+and lost 14 % of its ratio to I1 from -40 to 125 C, where the 4/20 um stack moves
+2.6 %. A vpc diode of two 0.5/18 um devices left vpc 26 to 80 mV off, and four of
+0.5/10 um a flat 30 mV, which L = 9.5 um takes back from the body effect of the lower
+three. In the layout, turned NMOS rings 50 nm apart with contacts on both facing bars
+broke Magic's rule against overlapping subcells, so every NMOS after the first leaves
+out its shared bar's contacts, and a long via stack on MPD1's gate bar shorted vpc to
+the vdd jog below QN.
+
+Power-down and the nodes below ground
+-------------------------------------
+
+With en low the start-up pulls vp and vpc to vdd and vn, vnc, nb, s and ns to vss, and
+the core pulls vref, node B, node A and MN1's drain a1 to vss, each through a long
+switch on pd or pdb. The first cut held only vref and node B in the core. After en
+fell, node A, a1, e1 and the replica's source ns sat at -0.44 to -0.46 V (enable deck
+at tt, 5.5 V and -40 C with every node saved, run by hand), and the supply current was
+still 1 nA 150 us later, falling slowly. vn and vnc fall within about 0.2 us, after Q1
+has stopped conducting, so the gate charge of the pair and of MN1C is pushed into those
+nodes, and MN1C then conducted from vp into a1 (0.54 nA of the tail). Holding node A
+(MDA) and ns (MXNS) took the tail away and left node A at -0.12 V after the last fall,
+but a1 stayed at -0.44 V, and when en rose after a 2 us toggle MN1 pulled node A down
+toward a1, to -0.365 V at -40 C against the -0.3 V of the own row node_a_min. Slower
+pulls on vn and vnc (0.42/20 um, and two, three or six in series) left node A at -0.29
+to -0.36 V and a1 at -0.31 to -0.45 V, and holding a1 alone left node A at -0.46 V
+(scratch copies of the ss_3v0_low, 5.5 V, -40 C run). Holding both node A and a1 (MDA
+and MDC, 0.42/8 um) gives -0.124 V at worst over the corners (schematic).
+
+A dc sweep at ff_hot (ff, 5.5 V, resistors and capacitors low) from 25 to 125 C with and
+without the power-down switches (schematic netlists, by hand, before MDC was added) gave
+VREF of 1.205993 and 1.206011 V at 125 C, 18 uV apart (5 uV at 25 C). The switches'
+channel currents at 125 C were 0.04 pA into vref, vp and vpc each, 0.23 pA into vn,
+0.24 pA into vnc, 0.23 pA into node A and 14 pA into node B, against the budget of
+0.1 nA into vref and 0.4 nA in all.
+
+The trapezoidal rule made the supply current ring by about 10 nA from one time step to
+the next with the IP off, on an average of 1 nA. The averages were right, but the off
+deck integrates with Gear, which gives a smooth current. The off current was first read
+in the enable deck. Under the planted fault that swaps pd and pdb at the start-up, that
+deck printed its running figures as failed, and signoff set aside the whole run, the
+off current included. The off current now comes from a deck of its own, a supply ramp
+with en held low.
+
+Noise at 10 Hz
+--------------
+
+The kit gives each pnp_05v5_W3p40L3p40 unit af = 1.3018 and kf = 4.9435e-11 (the pnp
+model card in libs.tech/combined/continuous/models_bjt.spice). A unit's base current
+noise kf Ib^af / f reaches its emitter divided by gm, and units in parallel average
+their sources, so an array of m units carrying I has a VBE noise power of about
+kf VT^2 beta^-af I^(af-2) m^(1-af) / f, which falls only as I^-0.70 and m^-0.30. The loop
+holds VBE2 - VBE1 across R1, so Q2's noise reaches VREF with a gain near 1 + K and Q1's
+with a gain near K, where K = R2 / (2 R1) is 15.7 at code 31. The 4:1 ratio of the
+specification fixes K.
+
+At ss_cold the noise bench reads 28.07 uV/rtHz on the schematic. Q2 gives 59 % of the
+power, the four Q1 units 38 %, and everything else 25 uV^2/Hz. For 10 uV/rtHz the pnp
+power must fall from 763 to 75 uV^2/Hz, a factor of 10.1, so with the 4:1 ratio kept,
+Q2's unit count m and an I1 factor n must satisfy m^0.30 n^0.70 >= 10.1. The table
+takes 6.44 um of pitch per unit without dummies, and the supply row at tt, 5 V and
+27 C as 3.2 uA plus 5.0 times I1, the slope measured when I1 was doubled.
+
+=========  =============  ========  ========  ==============  ===============
+I1 factor  I1 at tt (uA)  Q2 units  Q1 units  pnp area (mm2)  supply row (uA)
+=========  =============  ========  ========  ==============  ===============
+1          1.06           2140      8570      0.44            8.5
+2          2.1            430       1730      0.090           13.8
+4          4.2            87        350       0.018           24
+8          8.5            18        70        0.0036          46
+16         16.9           4         14        0.0008          88
+28         29.6           1         4         0.0004          152
+=========  =============  ========  ========  ==============  ===============
+
+The simulated steps fall less with the unit count (m^-0.23, because beta drops with
+current density) and more with the current (I1^-0.80) than these exponents, so the
+unit counts are lower bounds, and I1 alone would need about 18 times its value. No row
+fits the core's 0.02 mm2 and the 4.5 uA of the idle_current row together. Three
+attempts were run with the noise bench at ss_cold on the schematic (``signoff sim
+signoff/pucbandgap.toml noise --corner ss_cold --schematic`` on scratch copies of the
+core writer, with the bounded start-up and the uncut bias stack):
+
+==================================  ==========  ===========  =========  ==========
+core                                vn 10 Hz    VREF at      pnp units  supply row
+                                    (uV/rtHz)   code 16 (V)  (active)   at tt (uA)
+==================================  ==========  ===========  =========  ==========
+as built (Q1 4, Q2 1, R1 2 units)   28.07       1.2104       5          8.48
+a: Q1 8, Q2 2                       25.96       1.1971       10         8.48
+b: Q1 16, Q2 4                      24.18       1.1841       20         9.40
+c: R1 1 unit, R2 and trim halved    21.42       1.2256       5          13.84
+==================================  ==========  ===========  =========  ==========
+
+Attempts a and b lower VBE2 by VT ln 2 and VT ln 4, so VREF falls by 13 and 26 mV, and
+restoring zero slope takes K up by 0.5 and 1, which gives back part of the gain. In
+attempt b at tt, 5 V and 27 C the injectors stayed on (69 nA each into vp and vpc),
+because vn sits 35 mV lower than the replica expects, and I1 read 1.23 uA instead of
+1.06 uA, so the replica's pnp array would have to grow with Q2. Attempt c doubles I1 and
+both PTAT outputs, which then miss function_typical, and at ss_cold and 3.0 V it leaves
+MN1C 66 mV and MP2C 0.26 V. The best, c, is 2.1 times over the stretch figure, and it
+costs 5.4 uA of supply current. The circuit keeps the as-built core, and the stretch
+row stays open with its best figure.

@@ -235,3 +235,44 @@ bias, start-up and trim blocks against the built netlists.
      - bias_line_regulation of signoff/pucbandgap_bias.toml at every corner; the
        supply-edge and PSR rows of signoff/pucbandgap.toml with the top-level loads in
 
+   * - E1
+     - A 1 uA bias stack at the old sizes lets vpc rise, so the cascoded mirror falls
+       into triode at ss_cold, costing line regulation and the supply-edge row.
+     - serious
+     - The stack is cut at constant current density. The diodes are lengthened with
+       their current (MPD four 0.5/9.5 um, MND four 0.5/12 um), so vpc and vnc move by
+       at most 20 mV.
+     - own rows mirror_headroom and mirror_headroom_hot (function bench, at least the
+       stack's saturation voltage plus 0.1 V, every corner at -40 and 125 C);
+       line_regulation, bias_line_regulation and supply_edge, before and after the cut
+       in the design notes
+   * - E2
+     - The same cut lowers vnc into MN1's headroom, and VREF bends at the cold end.
+     - serious
+     - MND is lengthened with its current, so vnc stays where it was.
+     - own row mn1_headroom (at least 80 mV, every corner at -40 and 125 C); tempco at
+       ss_cold before and after the cut in the design notes
+   * - E3
+     - An off signal copied from vp turns the start-up off on its own injection.
+     - serious
+     - The replica's second unit MSb, with its gate on vn, pulls the start-up
+       reference's diode node down once the loop runs, and lets go when vn falls. No
+       latch is used.
+     - own rows startup_fires and enable_fires (at most one firing, every corner, both
+       supply and temperature ends); startup and enable_settle
+   * - E4
+     - The 0.3 uA start-up budget leaves out the always-on kick chain.
+     - minor
+     - The kick chain's gates sit on pd. It has 24 units, because 36 units started the
+       reference too late at ss_cold (design notes), so the start-up block draws
+       0.22 uA at tt and 5 V.
+     - own row idle_current; the datasheet's supply current by block (make
+       supply-table); the startup row at ss_cold, 3.0 V and -40 C
+   * - E5
+     - Pulling vref to vss alone drives node B below ground through the filter.
+     - minor
+     - MDB pulls node B down ten times harder than MDR pulls vref. Node A and MN1's
+       drain a1 are held too (MDA, MDC), because the falls of vn and vnc pushed them to
+       -0.46 V.
+     - own rows node_b_min and node_a_min (at least -0.3 V, every corner, both supply
+       and temperature ends)

@@ -15,6 +15,10 @@ set pair_nf 2
 set mn1c_w 20
 set mn1c_l 20
 set mn1c_nf 4
+set pulldown_w 0.42
+set mdr_l 20
+set mdb_l 2
+set mda_l 8
 
 # Size the passive devices
 set res_w 0.69
@@ -134,6 +138,18 @@ box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 filter \
     w $mim_w l $mim_l nx $mim_nx ny $mim_ny                            ;# CF1 to CF4, vref on top
 centre filter $xc $mim_cy
+
+# Place the power-down switches left of the pnp array, under the filter
+# MDR and MDB start at the filter's left edge, so that their drains reach vref
+# and nb just outside it.
+set mim_left [expr {$xc - $mim_width / 2.0}]
+set unit [list w $pulldown_w nf 1 topc 1 botc 0]
+place MDR nfet_g5v0d10v5 [concat $unit l $mdr_l viagr 100] $mim_left [expr {$base_y + 0.5}]
+set row_y [expr {[ring MDR top] + 2.0}]
+place MDB nfet_g5v0d10v5 [concat $unit l $mdb_l viagr 100] $mim_left $row_y
+set ring_extra [expr {[ring MDR right] - [ring MDR left] - $mdr_l}]
+place MDA nfet_g5v0d10v5 [concat $unit l $mda_l viagl 100 viagr 100] \
+    [expr {[ring MDR right] - $mda_l - $ring_extra}] $row_y
 
 set mos_y [expr {$passive_top + $channel}]
 set anchor bottom
@@ -440,7 +456,6 @@ for {set k 0} {$k <= 3} {incr k} {
 }
 
 # Join the capacitor plates (nb on metal3, vref on metal4)
-set mim_left [expr {$xc - $mim_width / 2.0}]
 set mim_right [expr {$xc + $mim_width / 2.0}]
 set stub_top [expr {$mim_top + 0.6}]
 rect metal3 $mim_left $nbbar_y1 $mim_right $nbbar_y2
@@ -476,6 +491,64 @@ rect via3 [expr {$vref_x - 0.5}] [expr {$pad_y - 0.5}] [expr {$vref_x + 0.5}] [e
 rect metal1 [expr {$vss_x - 0.3}] [expr {$ring_top - 0.23}] [expr {$xc - $res_half_w - 0.2}] [expr {$ring_top + 0.5}]
 via via1 $vss_x [expr {$ring_top + 0.1}] 0.3 0.5
 wire metal2 $vss_x [expr {$ring_top + 0.1}] $vss_x $passive_top
+
+# Tie the pull-down sources to their rings
+foreach {name index side} {MDR 1 right MDB 1 right MDA 0 left} {
+    set x [strip $name $index]
+    if {$side eq "right"} {
+        rect metal1 [expr {$x - 0.115}] [gate $name bottom] [expr {[ring $name right] - 0.1}] [gate $name top]
+    } else {
+        rect metal1 [expr {[ring $name left] + 0.1}] [gate $name bottom] [expr {$x + 0.115}] [gate $name top]
+    }
+}
+
+# Strap the pull-down rings to the pnp mesh
+set mesh_x [expr {$q_x0 + 0.7}]
+foreach name {MDR MDA} {
+    rect metal1 [expr {[ring $name right] - 0.25}] [expr {[ring $name bottom] + 0.4}] \
+        $mesh_x [expr {[ring $name top] - 0.4}]
+}
+rect metal1 [expr {[ring MDB right] - 0.25}] [expr {[ring MDB bottom] + 0.4}] \
+    [expr {[ring MDA left] + 0.25}] [expr {[ring MDB top] - 0.4}]
+
+# Take vref from the filter's top plate down to MDR's drain
+# The metal3 landing keeps 1.34 um from the top plate (capm.11), and via2
+# stays outside it (capm.8).
+set pulldown_y [expr {([gate MDR bottom] + [gate MDR top]) / 2.0}]
+set stack_x [expr {$mim_left - 1.8}]
+via via1 [strip MDR 0] $pulldown_y
+wire metal2 $stack_x $pulldown_y [strip MDR 0] $pulldown_y
+via via2 $stack_x $pulldown_y
+via via3 $stack_x $pulldown_y
+rect metal3 [expr {$stack_x - 0.3}] [expr {$pulldown_y - 0.3}] [expr {$stack_x + 0.3}] [expr {$pulldown_y + 0.3}]
+wire metal4 [expr {$stack_x - 0.2}] $pulldown_y [expr {$mim_left + 0.9}] $pulldown_y 0.6
+
+# Take nb from the filter's bottom plate down to MDB's drain
+set pulldown_y [expr {([gate MDB bottom] + [gate MDB top]) / 2.0}]
+set stack_x [expr {$mim_left - 0.6}]
+via via1 [strip MDB 0] $pulldown_y
+wire metal2 $stack_x $pulldown_y [strip MDB 0] $pulldown_y
+via via2 $stack_x $pulldown_y
+wire metal3 [expr {$stack_x - 0.2}] $pulldown_y [expr {$mim_left + 0.1}] $pulldown_y 0.6
+
+# Run MDA's drain up to the na join
+set pulldown_y [expr {([gate MDA bottom] + [gate MDA top]) / 2.0}]
+set pulldown_x [strip MDA 1]
+via via1 $pulldown_x $pulldown_y
+wire metal2 $pulldown_x $pulldown_y $pulldown_x $join_y
+wire metal2 [expr {$pulldown_x - 0.2}] $join_y [expr {$na_x + 0.2}] $join_y
+
+# Join the pull-down gates on pd and bring pd to the bottom edge
+set pd_x [expr {([ring MDB right] + [ring MDA left]) / 2.0}]
+set pd_y [bar MDA]
+set mdb_gate_x [expr {([gate MDB left] + [gate MDB right]) / 2.0}]
+set mda_gate_x [expr {([gate MDA left] + [gate MDA right]) / 2.0}]
+via via1 $pd_x [bar MDR]
+via via1 $mdb_gate_x $pd_y
+via via1 $mda_gate_x $pd_y
+wire metal2 $mdb_gate_x $pd_y $mda_gate_x $pd_y
+wire metal2 $pd_x 0 $pd_x $pd_y
+rect metal2 [expr {$pd_x - 0.75}] 0 [expr {$pd_x + 0.75}] 1.5
 
 # Tie the dummies
 tie DMNa left
@@ -693,6 +766,7 @@ set ports [list \
 foreach bit {4 3 2 1 0} {
     lappend ports b$bit metal2 [dict get $switch_x $bit] 0.75
 }
+lappend ports pd metal2 $pd_x 0.75
 label_ports $ports
 finish_cell pucbandgap_core
 quit -noprompt
