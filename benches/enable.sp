@@ -129,7 +129,7 @@ while event < 3
   let event = event + 1
 end
 
-* nodes A and B while en falls
+* nodes A and B from the first fall of en on
 * The filter across R2 pushes node B below ground, and vn's fall couples into
 * node A and the replica's source.
 meas tran node_b_low min v(xdut.xcore.nb) from=350u to=970u

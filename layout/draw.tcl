@@ -71,6 +71,57 @@ proc place {name device params x y {turned 0} {anchor bottom}} {
     measure $name
 }
 
+# Place a kit MOS drawn without a guard ring, its diffusion's lower left corner at (x, y)
+# The device is generated far from the drawing first, so that measuring it
+# picks up no neighbour.
+proc place_bare {name device params x y} {
+    global geom contact_offset
+    box values -500 -500 -500 -500
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
+    box values {*}[instance list abutment $name]
+    select area mvpmos,mvnmos
+    lassign [select bbox] gx1 gy1 gx2 gy2
+    select clear
+    select area pc
+    set contacts [select bbox]
+    select clear
+
+    set dx [expr {$x - ($gx1 - 2 * $contact_offset)}]
+    set dy [expr {$y - $gy1}]
+    select cell $name
+    lassign [select bbox] bx1 by1
+    move to [grid [expr {$bx1 + $dx}]]um [grid [expr {$by1 + $dy}]]um
+    select clear
+
+    set nf [dict get $params nf]
+    set step [expr {($gx2 - $gx1 + 2 * $contact_offset) / $nf}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$gx1 + $dx - $contact_offset + $k * $step}]
+    }
+    set bar {}
+    if {[llength $contacts] == 4} {
+        set bar [expr {([lindex $contacts 1] + [lindex $contacts 3]) / 2.0 + $dy}]
+    }
+    set geom($name) [dict create nf $nf turned 0 strips $strips bar $bar \
+        gate [list [expr {$gx1 + $dx}] [expr {$gy1 + $dy}] [expr {$gx2 + $dx}] [expr {$gy2 + $dy}]]]
+}
+
+# Draw a tap ring whose bars are centred on the box from (x1, y1) to (x2, y2)
+# The contacts stop short of the corners, as in the kit's guard rings.
+proc tap_ring {tap x1 y1 x2 y2} {
+    foreach y [list $y1 $y2] {
+        rect $tap [expr {$x1 - 0.145}] [expr {$y - 0.145}] [expr {$x2 + 0.145}] [expr {$y + 0.145}]
+        rect locali [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
+        rect ${tap}cont [expr {$x1 + 0.395}] [expr {$y - 0.085}] [expr {$x2 - 0.395}] [expr {$y + 0.085}]
+    }
+    foreach x [list $x1 $x2] {
+        rect $tap [expr {$x - 0.145}] [expr {$y1 - 0.145}] [expr {$x + 0.145}] [expr {$y2 + 0.145}]
+        rect locali [expr {$x - 0.085}] [expr {$y1 - 0.085}] [expr {$x + 0.085}] [expr {$y2 + 0.085}]
+        rect ${tap}cont [expr {$x - 0.085}] [expr {$y1 + 0.395}] [expr {$x + 0.085}] [expr {$y2 - 0.395}]
+    }
+}
+
 # Record the ring, gate, contact strips and gate bar of a placed device
 proc measure {name} {
     global geom contact_offset

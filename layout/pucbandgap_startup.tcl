@@ -1,13 +1,14 @@
 # pucbandgap start-up layout
 
 # Size the MOS devices (w is the width of one finger)
+set kick_rows 8
 set kick_nf 3
-set kick [list w 0.42 l 20 nf $kick_nf topc 1 botc 0]
-set kick_rows 4
+set kick [list w 0.42 l 20 nf $kick_nf guard 0 topc 0 botc 0]
 set replica [list w 30 l 7.5 nf 2 topc 1 botc 0]
 set replica_end [list w 30 l 7.5 nf 1 topc 1 botc 0]
 set reference_l 4
 set injector_l 4.4
+set switch_l 8
 
 # Size the passive devices
 set res_w 0.69
@@ -18,10 +19,17 @@ set pnp_pitch 6.44
 set pnp_size 6.7
 
 # Record the drawing of the kit's procedures (um)
+# The insets run from a ring's centre line to a diffusion's end, to the far
+# edge of a gate contact bar, and to a diffusion edge without a bar.
 set res_guard 0.265
 set contact_lo 17.445
 set contact_hi 19.55
 set contact_half 0.295
+set gate_reach 0.485
+set endcap 0.13
+set tap_inset 0.525
+set bar_inset 0.53
+set top_inset 0.655
 
 # Set the spacing (um)
 # NMOS rings sit 50 nm apart (hvntm.2), and PMOS rings keep 1.1 um from
@@ -30,6 +38,10 @@ set margin 0.475
 set well_gap 1.1
 set ring_gap 0.05
 set band_gap 0.7
+set row_gap 0.3
+set poly_gap 0.21
+set device_gap 0.5
+set riser_pitch 1.0
 
 source [file join [file dirname [info script]] draw.tcl]
 begin_cell pucbandgap_startup
@@ -39,51 +51,72 @@ proc channel_mid {name} {
     return [expr {([gate $name bottom] + [gate $name top]) / 2.0}]
 }
 
-# Stack the kick chain rows on shared ring bars
-# The strips of each row stay unwired, so its three fingers are three units
-# in series, and the rows are joined end to end.
-set y $margin
+# Read the gate range of one finger
+proc finger {name k} {
+    return [list [expr {[strip $name $k] + 0.145}] [expr {[strip $name [expr {$k + 1}]] - 0.145}]]
+}
+
+# Stack the kick rows on a 0.72 um pitch in one n-well
+# The rows have no rings of their own. Their gates are one poly sheet per
+# finger column, contacted under the first row, and the strips stay unwired,
+# so each row is three units in series.
+set ring_left $margin
+set x0 [expr {$ring_left + $tap_inset}]
+set y [expr {$margin + $bar_inset + $gate_reach}]
 for {set row 1} {$row <= $kick_rows} {incr row} {
     set params $kick
-    if {$row > 1} {
-        lappend params gbc 0
+    if {$row == 1} {
+        dict set params botc 1
     }
-    place KR$row pfet_g5v0d10v5 $params $margin $y
-    set y [ring KR$row top]
+    place_bare KR$row pfet_g5v0d10v5 $params $x0 $y
+    set y [expr {$y + 0.42 + $row_gap}]
 }
-set kick_top $y
-set right [ring KR1 right]
+set ring_right [expr {[strip KR1 $kick_nf] + 0.145 + $tap_inset}]
+
+# Place the PMOS row above the kick rows
+# MPR, MPU and MPM share one six-finger device, in which MPU takes four
+# fingers, so the three branches match as 1, 4 and 1. MXP and MXPC share a
+# two-finger device at the core side, one riser pitch short of the ring,
+# which leaves the edge to the vn riser.
+set p_y [expr {[gate KR$kick_rows top] + $endcap + $poly_gap + $gate_reach}]
+set mx_w [expr {2 * $switch_l + 3 * 0.29}]
+set mx_x [expr {[strip KR1 $kick_nf] + 0.145 - $riser_pitch - $mx_w}]
+set mp_w [expr {6 * $reference_l + 7 * 0.29}]
+set mp_x [expr {$mx_x - $device_gap - $mp_w}]
+place_bare MP pfet_g5v0d10v5 [list w 0.5 l $reference_l nf 6 guard 0 topc 0 botc 1] $mp_x $p_y
+place_bare MX pfet_g5v0d10v5 [list w 0.42 l $switch_l nf 2 guard 0 topc 0 botc 1] $mx_x $p_y
+set well_top [expr {[gate MP top] + $top_inset}]
+tap_ring mvnsubdiff $ring_left $margin $ring_right $well_top
 
 # Place the replica row with a dummy at each end
 set cursor $margin
-set row_y [expr {$kick_top + $well_gap}]
+set row_y [expr {$well_top + $well_gap}]
 set turned 0
 set anchor bottom
 next DMSa nfet_g5v0d10v5 [concat $replica_end viagl 100 viagt 90]    ;# left dummy, vss tie
-next MSa  nfet_g5v0d10v5 [concat $replica glc 0] $ring_gap           ;# replica unit
-next MSb  nfet_g5v0d10v5 [concat $replica glc 0] $ring_gap           ;# replica unit
+next MSa  nfet_g5v0d10v5 [concat $replica glc 0] $ring_gap           ;# replica unit on s
+next MSb  nfet_g5v0d10v5 [concat $replica glc 0] $ring_gap           ;# replica unit on nb
 next DMSb nfet_g5v0d10v5 [concat $replica_end glc 0] $ring_gap       ;# right dummy
 
-# Stack the reference PMOS on the kick chain's top bar, beside the replica row
-set stack_x [expr {[ring DMSb right] + $well_gap}]
-set small [list nf 1 topc 1 botc 0 gbc 0]
-place MPU pfet_g5v0d10v5 [concat [list w 2 l $reference_l] $small] $stack_x $kick_top
-place MPR pfet_g5v0d10v5 [concat [list w 0.5 l $reference_l] $small viagr 100] $stack_x [ring MPU top]
-place MPM pfet_g5v0d10v5 [concat [list w 0.5 l $reference_l] $small] $stack_x [ring MPR top]
-
-# Stack the NMOS column against the right dummy, injectors on the right edge
+# Stack the NMOS column against the right dummy, switches at the bottom
 set column_x [expr {[ring DMSb right] + $ring_gap}]
-place MNB nfet_g5v0d10v5 [list w 2 l $reference_l nf 1 topc 1 botc 0 glc 0] \
-    $column_x [expr {[ring MPM top] + $well_gap}]
-set below MNB
-foreach {name l} [list MC $reference_l MI1 $injector_l MI2 $injector_l MI3 $reference_l] {
-    place $name nfet_g5v0d10v5 [list w 0.42 l $l nf 1 topc 1 botc 0 glc 0 gbc 0] \
-        $column_x [expr {[ring $below top] + $ring_gap}]
+set small [list w 0.42 nf 1 topc 1 botc 0 glc 0 gbc 0]
+set below {}
+foreach {name l extra} [list \
+        MXB $switch_l {} MXS $switch_l {} MXN $switch_l {} MXNC $switch_l {} \
+        MI3 $reference_l {} MI2 $injector_l {} MI1 $injector_l {} MC $reference_l {} \
+        MNB $reference_l {w 2} MNW $reference_l {w 8 nf 2}] {
+    set params [dict merge $small [list l $l] $extra]
+    if {$below eq {}} {
+        dict set params gbc 1
+        set y $row_y
+    } else {
+        set y [expr {[ring $below top] + $ring_gap}]
+    }
+    place $name nfet_g5v0d10v5 $params $column_x $y
     set below $name
 }
-place MNW nfet_g5v0d10v5 [list w 8 l $reference_l nf 2 topc 1 botc 0 glc 0 gbc 0] \
-    $column_x [expr {[ring MI3 top] + $ring_gap}]
-set right [expr {max($right, [ring MNW right])}]
+set right [expr {max($ring_right, [ring MNW right])}]
 set edge [expr {$right + $margin}]
 
 # Place the pnp array over the replica row
@@ -109,34 +142,45 @@ set res_left [expr {$right - ($ax2 - $ax1)}]
 set top [expr {max($q_y0 + $pnp_span, $res_y + ($ay2 - $ay1) / 2.0 + $res_guard)}]
 puts [format "layout: startup %.2f x %.2f um, %.0f um2" $edge $top [expr {$edge * $top}]]
 
-# Cover the kick rows and the PMOS stack with one n-well
-rect nwell 0 0 $edge [expr {$kick_top + $margin}]
-rect nwell [expr {$stack_x - $margin}] $kick_top [expr {[ring MPM right] + $margin}] \
-    [expr {[ring MPM top] + $margin}]
+# Cover the PMOS rows with one n-well
+rect nwell 0 0 $edge [expr {$well_top + $margin}]
 
-# Join the kick rows end to end on metal2
+# Fill the kick gate columns between rows
 for {set row 1} {$row < $kick_rows} {incr row} {
     set upper KR[expr {$row + 1}]
-    set k [expr {$row % 2 ? 0 : $kick_nf}]
-    set x [strip KR$row $k]
-    via via1 $x [channel_mid KR$row]
-    via via1 $x [channel_mid $upper]
-    wire metal2 $x [channel_mid KR$row] $x [channel_mid $upper] 0.3
+    for {set k 0} {$k < $kick_nf} {incr k} {
+        lassign [finger KR$row $k] gx1 gx2
+        rect poly $gx1 [gate KR$row top] $gx2 [gate $upper bottom]
+    }
 }
 
-# Tie the first kick strip to its ring on vdd
-set x [strip KR1 $kick_nf]
-rect locali $x [gate KR1 bottom] [ring KR1 right] [gate KR1 top]
-
-# Join every kick gate on a bus, which rises to ns once ns is routed
-set bus_x [expr {([strip KR1 1] + [strip KR1 2]) / 2.0}]
-set top_bar [bar KR$kick_rows]
-for {set row 1} {$row <= $kick_rows} {incr row} {
-    rect metal1 [expr {[strip KR$row 0] + 0.165}] [expr {[bar KR$row] - 0.115}] \
-        [expr {[strip KR$row $kick_nf] - 0.165}] [expr {[bar KR$row] + 0.115}]
-    via via1 $bus_x [bar KR$row]
+# Join the kick rows end to end on metal1, vdd at the first row's left end
+for {set row 1} {$row < $kick_rows} {incr row} {
+    set upper KR[expr {$row + 1}]
+    set k [expr {$row % 2 ? $kick_nf : 0}]
+    rect metal1 [expr {[strip KR$row $k] - 0.115}] [expr {[gate KR$row top] - 0.1}] \
+        [expr {[strip KR$row $k] + 0.115}] [expr {[gate $upper bottom] + 0.1}]
 }
-wire metal2 $bus_x [expr {[bar KR1] - 0.2}] $bus_x [expr {$top_bar + 0.2}] 0.3
+rect locali $ring_left [gate KR1 bottom] [strip KR1 0] [gate KR1 top]
+
+# Join the kick gate contacts on pd
+rect metal1 [expr {[strip KR1 0] + 0.165}] [expr {[bar KR1] - 0.115}] \
+    [expr {[strip KR1 $kick_nf] - 0.165}] [expr {[bar KR1] + 0.115}]
+
+# Tie the PMOS row sources to the ring on vdd
+foreach {name k} {MP 1 MP 3 MP 5 MX 1} {
+    set x [strip $name $k]
+    rect locali [expr {$x - 0.085}] [gate $name bottom] [expr {$x + 0.085}] $well_top
+}
+
+# Join each gate bar of the PMOS row, and close the MPM diode on pm
+foreach name {MP MX} {
+    rect metal1 [expr {[strip $name 0] + 0.165}] [expr {[bar $name] - 0.115}] \
+        [expr {[strip $name end] - 0.165}] [expr {[bar $name] + 0.115}]
+}
+set x [strip MP 0]
+rect metal1 [expr {$x - 0.115}] [expr {[bar MP] - 0.115}] [expr {$x + 0.115}] [expr {[gate MP top] - 0.1}]
+rect metal1 [expr {$x - 0.115}] [expr {[bar MP] - 0.115}] [expr {$x + 0.3}] [expr {[bar MP] + 0.115}]
 
 # Tie the replica dummies
 # DMSb's plate stops short of its right ring, where the ns wire of the
@@ -144,6 +188,15 @@ wire metal2 $bus_x [expr {[bar KR1] - 0.2}] $bus_x [expr {$top_bar + 0.2}] 0.3
 tie DMSa left
 tie DMSb none
 rect locali [strip DMSb 1] [gate DMSb bottom] [ring DMSb right] [gate DMSb top]
+
+# Tie the column sources on vss to their rings
+foreach {name side} {MXB right MXS right MXN left MXNC left MNB left} {
+    if {$side eq "left"} {
+        rect locali [ring $name left] [gate $name bottom] [strip $name 0] [gate $name top]
+    } else {
+        rect locali [strip $name end] [gate $name bottom] [ring $name right] [gate $name top]
+    }
+}
 
 # Join the pnp array to DMSa's top ring and the resistor ring on vss
 rect metal1 [expr {$q_x0 + 1.0}] [expr {[ring DMSa top] - 0.1}] [expr {$q_x0 + 3.0}] [expr {$q_y0 + 0.6}]
@@ -179,23 +232,20 @@ foreach name {MSa MSb} {
     }
 }
 
-# Run the replica sources on ns and its drains on s
-set s_low_y [expr {([gate MSa bottom] + [gate MPU top]) / 2.0}]
-set ns_y [expr {([bar MI1] + [gate MI2 bottom]) / 2.0}]
-set s_y [expr {([bar MI2] + [gate MI3 bottom]) / 2.0}]
-set s_x [expr {([gate MC left] + [gate MC right]) / 2.0}]
-wire metal2 [expr {$ns_x - 0.3}] $ns_y [expr {$column_x + 0.2}] $ns_y
-wire metal2 [expr {[strip MSa 1] - 0.3}] $s_y [expr {$s_x + 0.2}] $s_y
-wire metal2 [expr {[strip MSa 1] - 0.3}] $s_low_y [expr {[strip MPU 1] + 0.2}] $s_low_y
+# Run the replica sources and the column's sources on ns
+set ns_y [expr {([ring MI2 top] + [ring MI1 bottom]) / 2.0}]
+wire metal2 [expr {[strip MSa 0] - 0.3}] $ns_y [expr {$column_x + 0.2}] $ns_y
 foreach name {MSa MSb} {
     foreach k {0 2} {
         via via1 [strip $name $k] $ns_y 0 0.6
     }
-    foreach y [list $s_y $s_low_y] {
-        via via1 [strip $name 1] $y 0 0.6
-    }
 }
-via via1 [strip MPU 1] $s_low_y
+foreach name {MI2 MI1 MC} {
+    set y [channel_mid $name]
+    wire metal1 $column_x $y [strip $name 0] $y 0.23
+}
+wire metal1 $column_x [expr {[channel_mid MI2] - 0.115}] $column_x [expr {[channel_mid MC] + 0.115}] 0.23
+via via1 $column_x $ns_y
 
 # Lift ns from the replica to the pnp array on metal3
 set riser_top [expr {[lindex $qy 0] - 1.0}]
@@ -203,73 +253,124 @@ wire metal3 $ns_x $ns_y $ns_x $riser_top 0.5
 via via2 $ns_x $ns_y
 via via2 $ns_x $riser_top
 
-# Lift the kick gate bus to ns on metal3
-# The gates couple about 70 fF to the n-well, so they sit on ns, which the nine
-# pnp units hold through a supply edge, and not on the reference's nb.
-via via2 $bus_x $top_bar
-wire metal3 $bus_x $top_bar $bus_x $ns_y 0.4
-via via2 $bus_x $ns_y
-
-# Tie the PMOS sources to their rings on vdd
-foreach name {MPU MPR MPM} {
-    rect locali [ring $name left] [gate $name bottom] [strip $name 0] [gate $name top]
+# Connect s: MSa drain, MPU drains, MXS drain, then the column gates
+set s_y [channel_mid MXS]
+set s_x [expr {([gate MC left] + [gate MC right]) / 2.0}]
+set mp_y [expr {[gate MP bottom] + 0.25}]
+via via1 [strip MSa 1] $s_y 0 0.6
+via via1 [strip MXS 0] $s_y
+wire metal2 [expr {[strip MSa 1] - 0.2}] $s_y [expr {$s_x + 0.15}] $s_y 0.3
+foreach k {2 4} {
+    via via1 [strip MP $k] $mp_y
 }
-
-# Connect the PMOS gates on pm and close the MPM diode
-set pm_x [expr {([gate MPU left] + [gate MPU right]) / 2.0}]
-wire metal1 $pm_x [expr {[bar MPU] - 0.115}] $pm_x [expr {[bar MPM] + 0.115}] 0.23
-diode MPM
-
-# Close the NMOS diodes and tie the MNB source to the dummy's ring
-diode MNB
+wire metal2 [strip MP 2] $mp_y [strip MP 4] $mp_y 0.3
+wire metal2 [strip MP 2] [expr {$mp_y - 0.15}] [strip MP 2] [expr {$s_y + 0.15}] 0.3
+wire metal2 $s_x [expr {$s_y - 0.15}] $s_x [bar MI3] 0.3
+via via1 $s_x [bar MI3]
+wire metal1 $s_x [expr {[bar MI3] - 0.115}] $s_x [expr {[bar MC] + 0.115}] 0.23
 diode MC
-rect locali [ring DMSb right] [gate MNB bottom] [strip MNB 0] [gate MNB top]
 
-# Connect the column gates on s
-wire metal1 $s_x [expr {[bar MC] - 0.115}] $s_x [expr {[bar MI3] + 0.115}] 0.23
-via via1 $s_x $s_y
-
-# Join the MC and injector sources on ns along the left ring
-foreach name {MC MI1 MI2} {
-    set y [channel_mid $name]
-    wire metal1 $column_x $y [strip $name 0] $y 0.23
-}
-wire metal1 $column_x [expr {[channel_mid MC] - 0.115}] $column_x [expr {[channel_mid MI2] + 0.115}] 0.23
-via via1 $column_x $ns_y
-
-# Run the injector outputs to the right edge
-foreach {name k} {MI1 1 MI2 1 MI3 0} {
-    set y [channel_mid $name]
-    via via1 [strip $name $k] $y
-    wire metal2 [strip $name $k] $y $edge $y 0.3
-    lappend outputs $y
-}
-lassign $outputs vp_y vpc_y vnc_y
-
-# Run vdd from the PMOS ring up to the MI3 drain
-set vdd_x [ring MPR right]
-set vdd_top [channel_mid MI3]
-wire metal1 $vdd_x [gate MPR bottom] $vdd_x [expr {$vdd_top + 0.115}] 0.23
-wire metal1 [strip MI3 1] $vdd_top $vdd_x $vdd_top 0.23
-
-# Connect nb: kick end, MPR drain, MNB diode and MNW gates
-set nb_x [strip KR$kick_rows $kick_nf]
+# Connect nb: kick end, MPR, MXB, MSb, MNB and the MNW gates
+set nb_x [strip MP 6]
+set kick_end [expr {[gate KR$kick_rows bottom] + 0.21}]
+set mxb_y [channel_mid MXB]
 set mnb_y [channel_mid MNB]
-via via1 $nb_x [channel_mid KR$kick_rows]
-wire metal2 $nb_x [channel_mid KR$kick_rows] $nb_x [expr {$mnb_y + 0.15}] 0.3
-foreach name {MPR MNB} {
-    set y [channel_mid $name]
-    via via1 [strip $name 1] $y
-    wire metal2 [strip $name 1] $y $nb_x $y 0.3
-}
+via via1 [strip KR$kick_rows 0] $kick_end
+wire metal2 [strip KR$kick_rows 0] $kick_end [expr {$nb_x + 0.15}] $kick_end 0.3
+via via1 $nb_x $mp_y
+wire metal2 $nb_x [expr {$kick_end - 0.15}] $nb_x [expr {$mxb_y + 0.15}] 0.3
+wire metal2 $nb_x $mxb_y [strip MXB 0] $mxb_y 0.3
+via via1 [strip MXB 0] $mxb_y
+via via2 $nb_x $mxb_y
+wire metal3 $nb_x $mxb_y $nb_x $mnb_y 0.4
 via via2 $nb_x $mnb_y
-wire metal3 $nb_x $mnb_y $nb_x [bar MNW] 0.4
-via via2 $nb_x [bar MNW]
-wire metal2 [expr {[strip MNW 0] + 0.3}] [bar MNW] $nb_x [bar MNW] 0.3
+set nb_riser [expr {[ring MNB right] + 0.6}]
+wire metal2 [expr {[strip MSb 1] - 0.2}] $mnb_y [expr {$nb_riser + 0.2}] $mnb_y 0.3
+via via1 [strip MSb 1] $mnb_y 0 0.6
+via via1 [strip MNB 1] $mnb_y
+diode MNB
+via via2 $nb_riser $mnb_y
+wire metal3 $nb_riser $mnb_y $nb_riser [bar MNW] 0.4
+via via2 $nb_riser [bar MNW]
+wire metal2 [expr {[strip MNW 0] + 0.3}] [bar MNW] $nb_riser [bar MNW] 0.3
 for {set k 0} {$k < 2} {incr k} {
     set gx [expr {([strip MNW $k] + [strip MNW [expr {$k + 1}]]) / 2.0}]
     via via1 $gx [bar MNW] [expr {$reference_l - 0.6}]
 }
+
+# Connect pd: kick gates and the four NMOS switches
+# The pd wire runs 2 um right of the switch gates' middle, clear of the s wire.
+set pd_x [expr {([gate MXB left] + [gate MXB right]) / 2.0 + 2.0}]
+set pd_y [expr {($well_top + [ring MXB bottom]) / 2.0}]
+via via1 $pd_x [bar KR1]
+wire metal2 $pd_x [expr {[bar KR1] - 0.15}] $pd_x [expr {[bar MXNC] + 0.15}] 0.3
+foreach name {MXB MXS MXN MXNC} {
+    via via1 $pd_x [bar $name]
+}
+wire metal2 $pd_x $pd_y $edge $pd_y 0.3
+
+# Run vdd from the ring up to the MI3 drain
+set vdd_x [strip MI3 0]
+set vdd_y [channel_mid MI3]
+rect viali [expr {$vdd_x - 0.085}] [expr {$well_top - 0.085}] [expr {$vdd_x + 0.085}] [expr {$well_top + 0.085}]
+rect metal1 [expr {$vdd_x - 0.7}] [expr {$well_top - 0.13}] [expr {$vdd_x + 0.18}] [expr {$well_top + 0.13}]
+via via1 $vdd_x $well_top
+via via2 $vdd_x $well_top
+wire metal3 $vdd_x $well_top $vdd_x $vdd_y 0.4
+via via2 $vdd_x $vdd_y
+via via1 $vdd_x $vdd_y
+
+# Join vnc: MI3 source and the MXNC drain, out to the right edge
+set vnc_y [channel_mid MXNC]
+via via1 [strip MI3 1] $vdd_y
+via via1 [strip MXNC 1] $vnc_y
+wire metal2 [strip MI3 1] $vdd_y [expr {[strip MXNC 1] + 0.15}] $vdd_y 0.3
+wire metal2 [strip MXNC 1] $vnc_y [strip MXNC 1] [expr {$vdd_y + 0.15}] 0.3
+wire metal2 [strip MXNC 1] $vnc_y $edge $vnc_y 0.3
+
+# Join vn: the MXN drain, lifted to the replica gates at the right edge
+set vn_low [channel_mid MXN]
+set vn_x [expr {$edge - 0.5}]
+via via1 [strip MXN 1] $vn_low
+wire metal2 [strip MXN 1] $vn_low $edge $vn_low 0.3
+via via2 $vn_x $vn_low
+wire metal3 $vn_x $vn_low $vn_x $vn_y 0.4
+via via2 $vn_x $vn_y
+
+# Join vp and vpc: the injector drains and the PMOS switches
+set mx_y [expr {[gate MX bottom] + 0.21}]
+set vp_y [channel_mid MI1]
+set vpc_y [channel_mid MI2]
+set vp_x [expr {[strip MX 2] - $riser_pitch}]
+set vpc_x [strip MX 2]
+foreach {name y} [list MI1 $vp_y MI2 $vpc_y] {
+    via via1 [strip $name 1] $y
+    wire metal2 [strip $name 1] $y $edge $y 0.3
+}
+foreach {k x y} [list 0 $vp_x $vp_y 2 $vpc_x $vpc_y] {
+    via via1 [strip MX $k] $mx_y
+    via via2 [strip MX $k] $mx_y
+    wire metal3 [strip MX $k] $mx_y [expr {$x + 0.2}] $mx_y 0.4
+    wire metal3 $x [expr {$mx_y - 0.2}] $x $y 0.4
+    via via2 $x $y
+}
+
+# Connect MNW: drain on pm, sources on rw
+set pm_y [expr {[gate MNW bottom] + 0.8}]
+set rw_y [expr {[gate MNW bottom] + 2.4}]
+via via1 [strip MNW 1] $pm_y 0 0.6
+wire metal2 [strip MP 0] $pm_y [strip MNW 1] $pm_y 0.3
+wire metal2 [expr {[strip MNW 0] - 0.2}] $rw_y [expr {[strip MNW 2] + 0.2}] $rw_y 0.3
+foreach k {0 2} {
+    via via1 [strip MNW $k] $rw_y 0 0.6
+}
+
+# Lift pm from the MPM diode to the MNW drain
+set pm_x [strip MP 0]
+via via1 $pm_x $mp_y
+via via2 $pm_x $mp_y
+wire metal3 $pm_x $mp_y $pm_x $pm_y 0.4
+via via2 $pm_x $pm_y
 
 # Join the RW strips in series at alternate ends, from rw at the bottom right
 set strip_y {}
@@ -289,24 +390,6 @@ set res_end [expr {$res_x - ($ax2 - $ax1) / 2.0 - 0.1}]
 rect metal1 $res_end [expr {[lindex $strip_y end] - $contact_half}] \
     [expr {$res_x - $contact_lo}] [expr {[lindex $strip_y end] + $contact_half}]
 
-# Connect MNW: drain on pm, sources on rw
-set pm_y [expr {[gate MNW bottom] + 0.8}]
-set rw_y [expr {[gate MNW bottom] + 2.4}]
-via via1 [strip MNW 1] $pm_y 0 0.6
-wire metal2 [strip MNW 1] $pm_y [expr {$head_x + 0.2}] $pm_y 0.3
-wire metal2 [expr {[strip MNW 0] - 0.2}] $rw_y [expr {[strip MNW 2] + 0.2}] $rw_y 0.3
-foreach k {0 2} {
-    via via1 [strip MNW $k] $rw_y 0 0.6
-}
-
-# Drop pm to the MPM diode
-set mpm_y [channel_mid MPM]
-via via1 [strip MPM 1] $mpm_y
-wire metal2 [strip MPM 1] $mpm_y [expr {$head_x + 0.2}] $mpm_y 0.3
-wire metal3 $head_x $mpm_y $head_x $pm_y 0.4
-via via2 $head_x $mpm_y
-via via2 $head_x $pm_y
-
 # Lift rw to the resistor
 set turn_y [expr {$head_y - 0.9}]
 via via1 $head_x $head_y 0.8 0.3
@@ -316,7 +399,7 @@ via via2 $head_x $rw_y
 via via2 $head_x $turn_y
 
 # Label s and ns for probing
-foreach {net x y} [list s [strip MSb 1] $s_y ns [strip MSb 0] $ns_y] {
+foreach {net x y} [list s [strip MSa 1] $s_y ns [strip MSb 0] $ns_y] {
     box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
     label $net c metal2
 }
@@ -324,11 +407,13 @@ foreach {net x y} [list s [strip MSb 1] $s_y ns [strip MSb 0] $ns_y] {
 # Label every port on metal, in the subcircuit's order
 set port_x [expr {$edge - 0.3}]
 label_ports [list \
-    vdd metal1 $vdd_x [expr {([ring MPM top] + [ring MNB bottom]) / 2.0}] \
+    vdd metal1 [expr {$vdd_x - 0.5}] $well_top \
     vss metal1 [ring DMSa left] [channel_mid DMSa] \
     vn  metal2 $port_x $vn_y \
     vp  metal2 $port_x $vp_y \
     vpc metal2 $port_x $vpc_y \
-    vnc metal2 $port_x $vnc_y]
+    vnc metal2 $port_x $vnc_y \
+    pd  metal2 $port_x $pd_y \
+    pdb metal1 [expr {[strip MX 2] - 0.5}] [bar MX]]
 finish_cell pucbandgap_startup
 quit -noprompt
