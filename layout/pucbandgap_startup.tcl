@@ -99,13 +99,15 @@ next MSb  nfet_g5v0d10v5 [concat $replica glc 0] $ring_gap           ;# replica 
 next DMSb nfet_g5v0d10v5 [concat $replica_end glc 0] $ring_gap       ;# right dummy
 
 # Stack the NMOS column against the right dummy, switches at the bottom
+# MNW's gates are contacted at the bottom, so that the vn wire can cross its
+# top on metal2.
 set column_x [expr {[ring DMSb right] + $ring_gap}]
 set small [list w 0.42 nf 1 topc 1 botc 0 glc 0 gbc 0]
 set below {}
 foreach {name l extra} [list \
-        MXB $switch_l {} MXS $switch_l {} MXN $switch_l {} MXNC $switch_l {} \
+        MXNS $switch_l {} MXB $switch_l {} MXS $switch_l {} MXN $switch_l {} MXNC $switch_l {} \
         MI3 $reference_l {} MI2 $injector_l {} MI1 $injector_l {} MC $reference_l {} \
-        MNB $reference_l {w 2} MNW $reference_l {w 8 nf 2}] {
+        MNB $reference_l {w 2} MNW $reference_l {w 8 nf 2 topc 0 botc 1}] {
     set params [dict merge $small [list l $l] $extra]
     if {$below eq {}} {
         dict set params gbc 1
@@ -119,9 +121,9 @@ foreach {name l extra} [list \
 set right [expr {max($ring_right, [ring MNW right])}]
 set edge [expr {$right + $margin}]
 
-# Place the pnp array over the replica row
+# Place the pnp array over the replica row and the column
 set q_x0 $margin
-set q_y0 [expr {[ring DMSa top] + $band_gap}]
+set q_y0 [expr {max([ring DMSa top], [ring MNW top]) + $band_gap}]
 set pnp_span [expr {2 * $pnp_pitch + $pnp_size}]
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 QS nx 3 ny 3 ;# QS1 to QS9
@@ -190,7 +192,7 @@ tie DMSb none
 rect locali [strip DMSb 1] [gate DMSb bottom] [ring DMSb right] [gate DMSb top]
 
 # Tie the column sources on vss to their rings
-foreach {name side} {MXB right MXS right MXN left MXNC left MNB left} {
+foreach {name side} {MXNS right MXB right MXS right MXN left MXNC left MNB left} {
     if {$side eq "left"} {
         rect locali [ring $name left] [gate $name bottom] [strip $name 0] [gate $name top]
     } else {
@@ -240,11 +242,11 @@ foreach name {MSa MSb} {
         via via1 [strip $name $k] $ns_y 0 0.6
     }
 }
-foreach name {MI2 MI1 MC} {
+foreach name {MXNS MI2 MI1 MC} {
     set y [channel_mid $name]
     wire metal1 $column_x $y [strip $name 0] $y 0.23
 }
-wire metal1 $column_x [expr {[channel_mid MI2] - 0.115}] $column_x [expr {[channel_mid MC] + 0.115}] 0.23
+wire metal1 $column_x [expr {[channel_mid MXNS] - 0.115}] $column_x [expr {[channel_mid MC] + 0.115}] 0.23
 via via1 $column_x $ns_y
 
 # Lift ns from the replica to the pnp array on metal3
@@ -298,13 +300,13 @@ for {set k 0} {$k < 2} {incr k} {
     via via1 $gx [bar MNW] [expr {$reference_l - 0.6}]
 }
 
-# Connect pd: kick gates and the four NMOS switches
+# Connect pd: kick gates and the five NMOS switches
 # The pd wire runs 2 um right of the switch gates' middle, clear of the s wire.
 set pd_x [expr {([gate MXB left] + [gate MXB right]) / 2.0 + 2.0}]
-set pd_y [expr {($well_top + [ring MXB bottom]) / 2.0}]
+set pd_y [expr {($well_top + [ring MXNS bottom]) / 2.0}]
 via via1 $pd_x [bar KR1]
 wire metal2 $pd_x [expr {[bar KR1] - 0.15}] $pd_x [expr {[bar MXNC] + 0.15}] 0.3
-foreach name {MXB MXS MXN MXNC} {
+foreach name {MXNS MXB MXS MXN MXNC} {
     via via1 $pd_x [bar $name]
 }
 wire metal2 $pd_x $pd_y $edge $pd_y 0.3
