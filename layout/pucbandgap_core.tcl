@@ -19,6 +19,7 @@ set pulldown_w 0.42
 set mdr_l 20
 set mdb_l 2
 set mda_l 8
+set mdc_l 8
 
 # Size the passive devices
 set res_w 0.69
@@ -170,6 +171,13 @@ next MN2  nfet_g5v0d10v5 [concat $unit glc 0] 0.05             ;# pair, diode on
 next MN1b nfet_g5v0d10v5 [concat $unit glc 0] 0.05             ;# pair, node A side
 next DMNb nfet_g5v0d10v5 [concat $unit glc 0] 0.05             ;# right dummy
 centre_row {DMNa MN1a MN2 MN1b DMNb} $xc
+
+# Place MDC in the channel under MN1a, its drain strip below MN1a's
+# Its top ring side merges with the pair's rings, so it leaves out that side's
+# contacts, and its gate bar faces down to meet the pd line.
+set mdc_x [expr {[strip MN1a 1] - 0.145 - $mdc_l - $ring_extra / 2.0}]
+place MDC nfet_g5v0d10v5 [list w $pulldown_w l $mdc_l nf 1 topc 0 botc 1 gtc 0 viagl 100] \
+    $mdc_x [expr {[ring MN1a bottom] - 0.05}] 0 top
 
 # Place MN1C over the pair
 set unit [list w [expr {double($mn1c_w) / $mn1c_nf}] l $mn1c_l nf $mn1c_nf topc 1 botc 0 viagl 100]
@@ -493,7 +501,7 @@ via via1 $vss_x [expr {$ring_top + 0.1}] 0.3 0.5
 wire metal2 $vss_x [expr {$ring_top + 0.1}] $vss_x $passive_top
 
 # Tie the pull-down sources to their rings
-foreach {name index side} {MDR 1 right MDB 1 right MDA 0 left} {
+foreach {name index side} {MDR 1 right MDB 1 right MDA 0 left MDC 0 left} {
     set x [strip $name $index]
     if {$side eq "right"} {
         rect metal1 [expr {$x - 0.115}] [gate $name bottom] [expr {[ring $name right] - 0.1}] [gate $name top]
@@ -538,7 +546,7 @@ via via1 $pulldown_x $pulldown_y
 wire metal2 $pulldown_x $pulldown_y $pulldown_x $join_y
 wire metal2 [expr {$pulldown_x - 0.2}] $join_y [expr {$na_x + 0.2}] $join_y
 
-# Join the pull-down gates on pd and bring pd to the bottom edge
+# Join the pull-down gates on pd, bring pd to the bottom edge and up to MDC
 set pd_x [expr {([ring MDB right] + [ring MDA left]) / 2.0}]
 set pd_y [bar MDA]
 set mdb_gate_x [expr {([gate MDB left] + [gate MDB right]) / 2.0}]
@@ -547,7 +555,11 @@ via via1 $pd_x [bar MDR]
 via via1 $mdb_gate_x $pd_y
 via via1 $mda_gate_x $pd_y
 wire metal2 $mdb_gate_x $pd_y $mda_gate_x $pd_y
-wire metal2 $pd_x 0 $pd_x $pd_y
+if {$pd_x < [gate MDC left] + 0.3} {
+    error "the pd line misses MDC's gate bar"
+}
+via via1 $pd_x [bar MDC]
+wire metal2 $pd_x 0 $pd_x [bar MDC]
 rect metal2 [expr {$pd_x - 0.75}] 0 [expr {$pd_x + 0.75}] 1.5
 
 # Tie the dummies
@@ -621,6 +633,13 @@ set a1_x [strip MN1a 1]
 wire metal3 $a1_x $a1_y $a1_x $source_y 0.5
 via via2 $a1_x $a1_y
 via via2 $a1_x $source_y
+
+# Drop a1 from MN1a's drain strip to MDC's drain
+set mdc_y [expr {([gate MDC bottom] + [gate MDC top]) / 2.0}]
+set a1_low [expr {[gate MN1a bottom] + 0.5}]
+via via1 [strip MDC 1] $mdc_y
+via via1 $a1_x $a1_low 0 0.6
+wire metal2 $a1_x $mdc_y $a1_x $a1_low
 
 # Connect the capacitor gates on vp and its strips to its rings, and join the rings
 foreach name {MCPa MCP} {
