@@ -33,9 +33,14 @@ set top_inset 0.655
 
 # Set the spacing (um)
 # NMOS rings sit 50 nm apart (hvntm.2), and PMOS rings keep 1.1 um from
-# NMOS rings (diff/tap.20).
+# NMOS rings (diff/tap.20). A PMOS diffusion that rises past its ring keeps
+# 0.905 um from an NMOS ring's centre line, which leaves 0.76 um to the p-tap,
+# and 0.27 um from the n-tap (diff/tap.3).
 set margin 0.475
 set well_gap 1.1
+set well_reach 0.33
+set tap_clear 0.905
+set tap_space 0.27
 set ring_gap 0.05
 set band_gap 0.7
 set row_gap 0.3
@@ -56,6 +61,12 @@ proc finger {name k} {
     return [list [expr {[strip $name $k] + 0.145}] [expr {[strip $name [expr {$k + 1}]] - 0.145}]]
 }
 
+# Erase layers from a box
+proc clear {layers x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    erase $layers
+}
+
 # Stack the kick rows on a 0.72 um pitch in one n-well
 # The rows have no rings of their own. Their gates are one poly sheet per
 # finger column, contacted under the first row, and the strips stay unwired,
@@ -74,23 +85,40 @@ for {set row 1} {$row <= $kick_rows} {incr row} {
 set ring_right [expr {[strip KR1 $kick_nf] + 0.145 + $tap_inset}]
 
 # Place the PMOS row above the kick rows
-# MPR, MPU and MPM share one six-finger device, in which MPU takes four
-# fingers, so the three branches match as 1, 4 and 1. MXP and MXPC share a
+# MPM and MPR share a two-finger device with vdd in the middle, and MPU sits
+# just left of it. MPU must stay one 2 um finger, because four 0.5 um fingers
+# fall in another model bin and pull up harder. MXP and MXPC share a
 # two-finger device at the core side, one riser pitch short of the ring,
 # which leaves the edge to the vn riser.
 set p_y [expr {[gate KR$kick_rows top] + $endcap + $poly_gap + $gate_reach}]
 set mx_w [expr {2 * $switch_l + 3 * 0.29}]
 set mx_x [expr {[strip KR1 $kick_nf] + 0.145 - $riser_pitch - $mx_w}]
-set mp_w [expr {6 * $reference_l + 7 * 0.29}]
+set mp_w [expr {2 * $reference_l + 3 * 0.29}]
 set mp_x [expr {$mx_x - $device_gap - $mp_w}]
-place_bare MP pfet_g5v0d10v5 [list w 0.5 l $reference_l nf 6 guard 0 topc 0 botc 1] $mp_x $p_y
+set mpu_w [expr {$reference_l + 2 * 0.29}]
+set mpu_x [expr {$mp_x - $device_gap - $mpu_w}]
+place_bare MPU pfet_g5v0d10v5 [list w 2 l $reference_l nf 1 guard 0 topc 0 botc 1] $mpu_x $p_y
+place_bare MP pfet_g5v0d10v5 [list w 0.5 l $reference_l nf 2 guard 0 topc 0 botc 1] $mp_x $p_y
 place_bare MX pfet_g5v0d10v5 [list w 0.42 l $switch_l nf 2 guard 0 topc 0 botc 1] $mx_x $p_y
 set well_top [expr {[gate MP top] + $top_inset}]
 tap_ring mvnsubdiff $ring_left $margin $ring_right $well_top
 
+# Open the ring's top bar over MPU, whose diffusion reaches through it
+# Erasing a contact also erases its tap and local interconnect, so the bar
+# is cleared 0.2 um wider than the opening and its ends are painted back.
+set open_left [expr {$mpu_x - $tap_space}]
+set open_right [expr {$mpu_x + $mpu_w + $tap_space}]
+set bar_low [expr {$well_top - 0.145}]
+set bar_high [expr {$well_top + 0.145}]
+clear mvnsubdiffcont,mvnsubdiff,locali [expr {$open_left - 0.2}] $bar_low [expr {$open_right + 0.2}] $bar_high
+foreach {x1 x2} [list [expr {$open_left - 0.2}] $open_left $open_right [expr {$open_right + 0.2}]] {
+    rect mvnsubdiff $x1 $bar_low $x2 $bar_high
+    rect locali $x1 [expr {$well_top - 0.085}] $x2 [expr {$well_top + 0.085}]
+}
+
 # Place the replica row with a dummy at each end
 set cursor $margin
-set row_y [expr {$well_top + $well_gap}]
+set row_y [expr {max($well_top + $well_gap, [gate MPU top] + $tap_clear)}]
 set turned 0
 set anchor bottom
 next DMSa nfet_g5v0d10v5 [concat $replica_end viagl 100 viagt 90]    ;# left dummy, vss tie
@@ -144,8 +172,10 @@ set res_left [expr {$right - ($ax2 - $ax1)}]
 set top [expr {max($q_y0 + $pnp_span, $res_y + ($ay2 - $ay1) / 2.0 + $res_guard)}]
 puts [format "layout: startup %.2f x %.2f um, %.0f um2" $edge $top [expr {$edge * $top}]]
 
-# Cover the PMOS rows with one n-well
+# Cover the PMOS rows with one n-well, raised over MPU
 rect nwell 0 0 $edge [expr {$well_top + $margin}]
+rect nwell [expr {$mpu_x - $well_reach}] $well_top [expr {$mpu_x + $mpu_w + $well_reach}] \
+    [expr {[gate MPU top] + $well_reach}]
 
 # Fill the kick gate columns between rows
 for {set row 1} {$row < $kick_rows} {incr row} {
@@ -170,12 +200,15 @@ rect metal1 [expr {[strip KR1 0] + 0.165}] [expr {[bar KR1] - 0.115}] \
     [expr {[strip KR1 $kick_nf] - 0.165}] [expr {[bar KR1] + 0.115}]
 
 # Tie the PMOS row sources to the ring on vdd
-foreach {name k} {MP 1 MP 3 MP 5 MX 1} {
+foreach {name k} {MP 1 MX 1} {
     set x [strip $name $k]
     rect locali [expr {$x - 0.085}] [gate $name bottom] [expr {$x + 0.085}] $well_top
 }
+rect locali [expr {[strip MPU 1] - 0.085}] [expr {$well_top - 0.085}] $open_right [expr {$well_top + 0.085}]
 
 # Join each gate bar of the PMOS row, and close the MPM diode on pm
+rect metal1 [expr {[strip MPU 0] + 0.165}] [expr {[bar MPU] - 0.115}] \
+    [strip MP 0] [expr {[bar MPU] + 0.115}]
 foreach name {MP MX} {
     rect metal1 [expr {[strip $name 0] + 0.165}] [expr {[bar $name] - 0.115}] \
         [expr {[strip $name end] - 0.165}] [expr {[bar $name] + 0.115}]
@@ -255,25 +288,22 @@ wire metal3 $ns_x $ns_y $ns_x $riser_top 0.5
 via via2 $ns_x $ns_y
 via via2 $ns_x $riser_top
 
-# Connect s: MSa drain, MPU drains, MXS drain, then the column gates
+# Connect s: MSa drain, MPU drain, MXS drain, then the column gates
 set s_y [channel_mid MXS]
 set s_x [expr {([gate MC left] + [gate MC right]) / 2.0}]
 set mp_y [expr {[gate MP bottom] + 0.25}]
 via via1 [strip MSa 1] $s_y 0 0.6
 via via1 [strip MXS 0] $s_y
 wire metal2 [expr {[strip MSa 1] - 0.2}] $s_y [expr {$s_x + 0.15}] $s_y 0.3
-foreach k {2 4} {
-    via via1 [strip MP $k] $mp_y
-}
-wire metal2 [strip MP 2] $mp_y [strip MP 4] $mp_y 0.3
-wire metal2 [strip MP 2] [expr {$mp_y - 0.15}] [strip MP 2] [expr {$s_y + 0.15}] 0.3
+via via1 [strip MPU 0] $mp_y
+wire metal2 [strip MPU 0] [expr {$mp_y - 0.15}] [strip MPU 0] [expr {$s_y + 0.15}] 0.3
 wire metal2 $s_x [expr {$s_y - 0.15}] $s_x [bar MI3] 0.3
 via via1 $s_x [bar MI3]
 wire metal1 $s_x [expr {[bar MI3] - 0.115}] $s_x [expr {[bar MC] + 0.115}] 0.23
 diode MC
 
 # Connect nb: kick end, MPR, MXB, MSb, MNB and the MNW gates
-set nb_x [strip MP 6]
+set nb_x [strip MP 2]
 set kick_end [expr {[gate KR$kick_rows bottom] + 0.21}]
 set mxb_y [channel_mid MXB]
 set mnb_y [channel_mid MNB]

@@ -8,37 +8,43 @@ from the kit's 5 V MOS devices, pnp_05v5 bipolars and res_high_po resistors.
                            vdd
                             |
   +-------------------------+---------------------------------+
-  |  pucbandgap_bias (drawn) pucbandgap_core (drawn)          |
+  |  pucbandgap_bias         pucbandgap_core                  |
   |  vpc, vnc  -----------> PMOS mirror MP1 MP2 MP3 MPB1 MPB2 |--> iptat1
   |                         with cascodes on vpc              |--> iptat2
   |  pucbandgap_startup     NMOS pair MN1 (MN1C on vnc), MN2  |
-  |  (drawn)                R1, Q1 (4 units), Q2 (1 unit)     |
-  |  replica of MN2, clamp, MP3 -> vref -> R2 -> node B       |--> vref
-  |  bounded injectors      7.2 pF MIM filter across R2       |
-  |  on vp, vpc             R2 trim segments, NMOS bypass     |
-  |  pucbandgap_trim (drawn)         ^                        |
+  |  replica of MN2,        R1, Q1 (4 units), Q2 (1 unit)     |
+  |  bounded injectors      MP3 -> vref -> R2 -> node B       |--> vref
+  |  on vp, vpc, kick       7.2 pF MIM filter across R2       |
+  |  chain on pd,           R2 trim segments, NMOS bypass     |
+  |  power-down switches    pull-downs on vref, B, A, a1      |
+  |  pucbandgap_trim                 ^                        |
   |  five inverters -----------------+ b4..b0                 |
-  +--------^--------------------------------------------------+
-           |                        |
-     trim4..trim0                  vss
+  |  pucbandgap_enable               pd, pdb to the core      |
+  |  two inverters ------------------+ and the start-up       |
+  +--------^-----------------^--------------------------------+
+           |                 |      |
+     trim4..trim0           en     vss
 ```
 
 The core is a self-biased current-mirror bandgap with one pnp pair. Q2 carries the
 CTAT branch and the output branch together, and R2 carries half of R1's current, so
 VREF = VBE2 + (R2 / (2 R1)) VT ln 4 needs no third bipolar. Cascodes on the mirror and
 on MN1 hold the supply dependence down, and a MIM filter across R2 with a 9 pF gate
-capacitor from vp to vdd holds VREF through fast supply edges. The start-up senses the
-loop through a replica of MN2 over its own pnp array. Until the replica sinks the
-pull-up's current, two injectors pull vp and vpc low, each bounded to 0.9 of a pull-up
-that comes from a small self-biased reference and hardly moves with the supply, so
-VREF stays below 1.30 V and the PTAT outputs below twice their final current at
-power-up. All four blocks are drawn in
-Magic, and every row runs on the four extracted blocks with only the top level's
-wiring in SPICE, which carries estimated wire loads.
+capacitor from vp to vdd holds VREF through fast supply edges. A bias stack of
+0.84 uA sets the cascode gates. The start-up senses the loop through a replica of MN2
+over its own pnp array. While the loop is off, two injectors pull vp and vpc low, each
+bounded to 0.9 of a pull-up that comes from a small self-biased reference, so VREF
+stays below 1.30 V and the PTAT outputs below twice their final current at power-up.
+Once the loop runs, the replica pulls that reference down, and the whole start-up
+stops except a long kick chain of about 0.2 uA, which restarts it whenever the loop
+stops. The en pin powers the IP down: vp and vpc go to vdd, vn and vnc to vss, the
+start-up stops, and vref, node B, node A and MN1's drain are pulled to vss. All five
+blocks are drawn in Magic, and every row runs on the five extracted blocks with only
+the top level's wiring in SPICE, which carries estimated wire loads.
 
-The IP has no digital logic. The trim pins are static levels and the five inverters
-that drive the trim switches are transistors in every bench, so there is no logic
-bench, reset test or OpenROAD flow. A Verilog-A model for OpenVAF
+The IP has no digital logic. The trim pins and en are levels, and the seven inverters
+that drive the trim and power-down switches are transistors in every bench, so there
+is no logic bench, reset test or OpenROAD flow. A Verilog-A model for OpenVAF
 (model/pucbandgap.va), fitted at each corner from block runs of the extracted core,
 carries the records that are too long for CI. doc/datasheet.rst is the user guide, and
 doc/records.rst keeps the model's records.
