@@ -123,7 +123,7 @@ set turned 0
 set anchor bottom
 next DMSa nfet_g5v0d10v5 [concat $replica_end viagl 100 viagt 90]    ;# left dummy, vss tie
 next MSa  nfet_g5v0d10v5 [concat $replica glc 0] $ring_gap           ;# replica unit on s
-next MSb  nfet_g5v0d10v5 [concat $replica glc 0] $ring_gap           ;# replica unit on nb
+next MSb  nfet_g5v0d10v5 [concat $replica glc 0] $ring_gap           ;# replica unit on s
 next DMSb nfet_g5v0d10v5 [concat $replica_end glc 0] $ring_gap       ;# right dummy
 
 # Stack the NMOS column against the right dummy, switches at the bottom
@@ -288,11 +288,12 @@ wire metal3 $ns_x $ns_y $ns_x $riser_top 0.5
 via via2 $ns_x $ns_y
 via via2 $ns_x $riser_top
 
-# Connect s: MSa drain, MPU drain, MXS drain, then the column gates
+# Connect s: MSa and MSb drains, MPU drain, MXS drain, then the column gates
 set s_y [channel_mid MXS]
 set s_x [expr {([gate MC left] + [gate MC right]) / 2.0}]
 set mp_y [expr {[gate MP bottom] + 0.25}]
 via via1 [strip MSa 1] $s_y 0 0.6
+via via1 [strip MSb 1] $s_y 0 0.6
 via via1 [strip MXS 0] $s_y
 wire metal2 [expr {[strip MSa 1] - 0.2}] $s_y [expr {$s_x + 0.15}] $s_y 0.3
 via via1 [strip MPU 0] $mp_y
@@ -302,7 +303,7 @@ via via1 $s_x [bar MI3]
 wire metal1 $s_x [expr {[bar MI3] - 0.115}] $s_x [expr {[bar MC] + 0.115}] 0.23
 diode MC
 
-# Connect nb: kick end, MPR, MXB, MSb, MNB and the MNW gates
+# Connect nb: kick end, MPR, MXB, MNB and the MNW gates
 set nb_x [strip MP 2]
 set kick_end [expr {[gate KR$kick_rows bottom] + 0.21}]
 set mxb_y [channel_mid MXB]
@@ -317,8 +318,7 @@ via via2 $nb_x $mxb_y
 wire metal3 $nb_x $mxb_y $nb_x $mnb_y 0.4
 via via2 $nb_x $mnb_y
 set nb_riser [expr {[ring MNB right] + 0.6}]
-wire metal2 [expr {[strip MSb 1] - 0.2}] $mnb_y [expr {$nb_riser + 0.2}] $mnb_y 0.3
-via via1 [strip MSb 1] $mnb_y 0 0.6
+wire metal2 [expr {min($nb_x, [strip MNB 1]) - 0.2}] $mnb_y [expr {$nb_riser + 0.2}] $mnb_y 0.3
 via via1 [strip MNB 1] $mnb_y
 diode MNB
 via via2 $nb_riser $mnb_y

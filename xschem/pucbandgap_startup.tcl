@@ -50,12 +50,13 @@ mos n MI1 800 1300 vp s ns vss 0.42 4.4 {injector on vp, opens the mirror}
 mos n MI2 1200 1300 vpc s ns vss 0.42 4.4 {injector on vpc, opens the cascodes when vpc starts at vdd}
 mos n MI3 1600 1300 vdd s vnc vss 0.42 4 {follower lifts vnc, whose large MN1C gate the bias stack charges too slowly}
 
-# replica of MN2 on its own pnp array, one unit on s and one on the reference
-# Once vn stands where MN1 carries the loop, MSb pulls nb below MNB's threshold
-# and the reference, the pull-up and the injectors all stop. When vn falls
-# again the replica lets go and the kick chain restarts the reference.
-mos n MSa 0 1500 s vn ns vss 60 7.5 {replica of MN2, holds s down once the loop runs}
-mos n MSb 400 1500 nb vn ns vss 60 7.5 {replica of MN2, turns the reference off once the loop runs}
+# replica of MN2 on its own pnp array
+# Once vn stands where MN1 carries the loop, the replica sinks the pull-up's current,
+# s falls and the injectors stop. The reference behind the pull-up keeps running,
+# because with it turned off as well, ngspice found no operating point at many
+# points of the dc sweeps.
+mos n MSa 0 1500 s vn ns vss 60 7.5 {replica of MN2, trips on the running vn at every corner}
+mos n MSb 400 1500 s vn ns vss 60 7.5 {second replica unit}
 mos n DMSa 800 1500 vss vss vss vss 30 7.5 {replica row end}
 mos n DMSb 1200 1500 vss vss vss vss 30 7.5 {replica row end}
 for {set i 1} {$i <= 9} {incr i} {
