@@ -3,14 +3,15 @@ pucbandgap datasheet
 
 pucbandgap is a trimmed 1.2 V bandgap reference with two 1 uA PTAT bias outputs, for
 a power-management chip on SKY130. It runs from 3.0 to 5.5 V over -40 to 125 C, draws
-about 8.5 uA besides its PTAT outputs, and holds VREF within about 22 ppm/C after a
-trim of R2 over five static pins. It is built from the kit's 5 V MOS devices, pnp_05v5
-bipolars, res_high_po resistors and MIM capacitors. Its four blocks are drawn in Magic
-and cover 24824 um2 in all, of which the core takes 19576 um2.
+about 5.7 uA besides its PTAT outputs, and holds VREF within about 22 ppm/C after a
+trim of R2 over five static pins. An en pin powers it down to under 1 nA. It is built
+from the kit's 5 V MOS devices, pnp_05v5 bipolars, res_high_po resistors and MIM
+capacitors. Its five blocks are drawn in Magic and cover 25558 um2 in all, of which
+the core takes 19576 um2.
 
-The IP has no digital logic. The five trim pins are static levels, and the five
-inverters that drive the trim switches are transistors in every testbench, so no logic
-testbench, reset test or place-and-route flow applies to it.
+The IP has no digital logic. The trim pins and en are levels, and the seven inverters
+that drive the trim and power-down switches are transistors in every testbench, so no
+logic testbench, reset test or place-and-route flow applies to it.
 
 Block diagram
 -------------
@@ -24,15 +25,18 @@ Block diagram
   |  vpc, vnc  -----------> PMOS mirror MP1 MP2 MP3 MPB1 MPB2 |--> iptat1
   |                         with cascodes on vpc              |--> iptat2
   |  pucbandgap_startup     NMOS pair MN1 (MN1C on vnc), MN2  |
-  |  replica of MN2, clamp, R1, Q1 (4 units), Q2 (1 unit)     |
+  |  replica of MN2,        R1, Q1 (4 units), Q2 (1 unit)     |
   |  bounded injectors      MP3 -> vref -> R2 -> node B       |--> vref
-  |  on vp, vpc             7.2 pF MIM filter across R2       |
-  |                         R2 trim segments, NMOS bypass     |
+  |  on vp, vpc, kick       7.2 pF MIM filter across R2       |
+  |  chain on pd,           R2 trim segments, NMOS bypass     |
+  |  power-down switches    pull-downs on vref, B, A, a1      |
   |  pucbandgap_trim                 ^                        |
   |  five inverters -----------------+ b4..b0                 |
-  +--------^--------------------------------------------------+
-           |                        |
-     trim4..trim0                  vss
+  |  pucbandgap_enable               pd, pdb to the core      |
+  |  two inverters ------------------+ and the start-up       |
+  +--------^-----------------^--------------------------------+
+           |                 |      |
+     trim4..trim0           en     vss
 
 The mirror forces I1 through MN1, R1 and the four Q1 units, and half of it through MN2
 into Q2. The pair holds node A (top of R1) at node B (Q2's emitter), so
@@ -52,6 +56,7 @@ vref       output      about 1.216 V after trim, gate loads only (see Load on vr
 iptat1     output      PTAT current of about 1.06 uA at 27 C, sourced from vdd
 iptat2     output      a second copy of iptat1
 trim4..0   input       R2 trim code, each pin at vss or vdd; a 1 puts its segment in
+en         input       power-down when low, at vss or vdd; high for every figure below
 =========  ==========  =========================================================
 
 Operating conditions
@@ -64,6 +69,7 @@ supply                         3.0 to 5.5 V
 temperature                    -40 to 125 C
 supply ramp at power-up        10 us or slower (benches), from 0 V
 trim pins                      static, within 0.5 V of vss or vdd
+en                             within 0.5 V of vss or vdd, edges of 100 ns (benches)
 iptat1, iptat2 voltage         0 V to vdd - 0.6 V
 load on vref                   a MOS gate and up to 0.5 pF of wiring (benches)
 =============================  =====================================================
@@ -71,13 +77,14 @@ load on vref                   a MOS gate and up to 0.5 pF of wiring (benches)
 Electrical characteristics
 --------------------------
 
-The figures come from ``signoff run signoff/pucbandgap.toml`` on commit f2d9c49 on
-2026-12-25. Every row was simulated with all four blocks extracted from their layouts
-(capacitance only) and the top level's estimated wire loads, except the model rows,
-which compare the Verilog-A model with that circuit. Min and max are taken over the
-corners tt (3.3 V), ss_cold (ss, 3.0 V), ff_hot (ff, 5.5 V) and ss_3v0_low (ss, 3.0 V,
-low resistors and capacitors), and typical is tt. Each bench sets its own temperature
-and supply as its row says.
+The figures come from ``bash .ci/run`` on a clean clone of commit c8bf5f1 on
+2026-12-25, which runs ``signoff run`` on each configuration in signoff/. Every row was
+simulated with all five blocks extracted from their layouts (capacitance only) and the
+top level's estimated wire loads, except the model rows, which compare the Verilog-A
+model with that circuit. Min and max are taken over the corners tt (3.3 V), ss_cold
+(ss, 3.0 V), ff_hot (ff, 5.5 V) and ss_3v0_low (ss, 3.0 V, low resistors and
+capacitors), and typical is tt. Each bench sets its own temperature and supply as its
+row says.
 
 .. list-table::
    :header-rows: 1
@@ -92,59 +99,66 @@ and supply as its row says.
      - source
    * - VREF, untrimmed
      - code 16, 27 C, after a 10 us ramp
-     - 1.2056
-     - 1.2120
-     - 1.2120
+     - 1.2055
+     - 1.2119
+     - 1.2119
      - 1.10 to 1.30 V
      - extracted
    * - VREF after best trim
      - best code, 27 C
-     - 1.2157
+     - 1.2163
      - 1.2163
      - 1.2195
      - none
      - extracted
    * - tempco after best trim
      - box, -40 to 125 C
-     - 20.50
-     - 20.50
-     - 21.39
+     - 20.37
+     - 21.07
+     - 21.81
      - 60 ppm/C
      - extracted
    * - tempco, 30 mismatch samples
      - tt, each sample's best code
-     - 19.14
+     - 18.67
      -
-     - 23.10
+     - 24.60
      - 100 ppm/C
      - extracted
    * - sigma of untrimmed VREF
      - tt, code 16, 30 samples
      -
-     - 7.27
+     - 8.37
      -
      - 15 mV
      - extracted
    * - line regulation
      - 3.0 to 5.5 V, 27 C, codes 0, 16, 31
-     - 0.195
+     - 0.184
      -
-     - 0.445
+     - 0.420
      - 3 mV/V
      - extracted
    * - PSR
      - 1 kHz, 3.3 V, code 16
-     - 56.8
-     - 57.4
-     - 57.4
+     - 56.6
+     - 57.2
+     - 57.2
      - 40 dB
      - extracted
    * - supply current
      - 5 V, 27 C, without the PTAT outputs
      -
-     - 8.49
+     - 5.74
      -
      - 10 uA
+     - extracted
+   * - supply current, en low
+     - 5.5 V, outputs loaded, 27 C (typ) and 125 C (max)
+     -
+     - 0.22 nA
+     - 0.81 nA
+     - 1 nA at 27 C, 100 nA at 125 C
      - extracted
    * - PTAT output current
      - code 16, at the corner's temperature
@@ -155,79 +169,100 @@ and supply as its row says.
      - extracted
    * - start-up time
      - 10 us ramp, to 1 % of final, -40 and 125 C
-     - 30.9
+     - 38.1
      -
-     - 79.6
+     - 80.4
+     - 100 us
+     - extracted
+   * - start-up from en
+     - en rises with the supply up, 3.0 and 5.5 V, -40 and 125 C
+     - 23.5
+     -
+     - 75.8
      - 100 us
      - extracted
    * - start-up from vp and vpc at vdd
      - -40 and 125 C
-     - 23.6
+     - 31.2
      -
-     - 69.5
+     - 69.4
      - 100 us
      - extracted
    * - VREF excursion on a supply edge
      - 3.0 to 5.5 V and back, 1 us edges
-     - 18.9
+     - 18.7
      -
-     - 28.4
+     - 28.7
      - 30 mV
      - extracted
    * - settling after a supply edge
      - to 1 % of final
-     - 17.4
+     - 17.5
      -
-     - 28.1
+     - 28.6
      - 100 us
      - extracted
    * - VREF peak at start-up
-     - 10 us ramp to 3.0 and 5.5 V, -40 and 125 C
-     - 1.2051
+     - 10 us ramp to 3.0 and 5.5 V, -40 and 125 C, and after en rises
+     - 1.2050
      -
-     - 1.2825
+     - 1.2471
      - 1.30 V
      - extracted
    * - PTAT output peak at start-up
      - over the final current, same runs
      - 1.00
      -
-     - 1.77
+     - 1.64
      - 2
      - extracted
    * - VREF peak through a supply dip
      - dips to 0.8 and 2.0 V, 2 and 20 us, 1 us edges, from 3.0 and 5.5 V
-     - 1.2051
+     - 1.2050
      -
-     - 1.2110
+     - 1.2111
      - 1.30 V
      - extracted
    * - recovery after a supply dip
      - from the supply's return to 1 % of final
-     - 10.0
+     - 12.2
      -
-     - 66.5
+     - 69.6
      - 100 us
+     - extracted
+   * - MP2 and MP3 source-drain voltage
+     - code 16, -40 C
+     - 0.508
+     -
+     - 0.602
+     - at least 0.42 V
+     - extracted
+   * - MN1 drain-source voltage
+     - code 16, -40 and 125 C
+     - 0.361
+     -
+     - 0.695
+     - at least 0.08 V
      - extracted
    * - loop gain
      - return ratio of the self-biased loop
-     - 0.639
-     -
+     - 0.640
+     - 0.644
      - 0.646
      - 0.8
      - extracted
    * - noise at 10 Hz
      - vref, .noise, code 31
      - 24.8
-     - 27.4
+     - 27.36
      - 28.1
      - 10 uV/rtHz (stretch, missed)
      - extracted
    * - model agreement
      - best code, -40 to 125 C
-     - 0.153
-     - 0.173
-     - 0.191
+     - 0.150
+     - 0.168
+     - 0.188
      - 2 mV
      - model against extracted circuit
    * - Q1 to Q2 density ratio
@@ -246,10 +281,11 @@ extraction:
 ==================  =========  ====================================================
 block               area       row on the extracted block
 ==================  =========  ====================================================
-pucbandgap_core     19576 um2  VREF at code 16, 1.2056 to 1.2120 V
-pucbandgap_bias     1148 um2   line regulation at 27 C, 0.179 to 0.324 mV/V
-pucbandgap_startup  3906 um2   start-up at -40 and 125 C, 28.9 to 77.1 us
-pucbandgap_trim     194 um2    VREF at codes 0 and 31, 1.1580 to 1.2504 V
+pucbandgap_core     19576 um2  VREF at code 16, 1.2055 to 1.2119 V
+pucbandgap_bias     1721 um2   line regulation at 27 C, 0.181 to 0.300 mV/V
+pucbandgap_startup  3984 um2   start-up at -40 and 125 C, 39.2 to 78.0 us
+pucbandgap_trim     194 um2    VREF at codes 0 and 31, 1.1579 to 1.2503 V
+pucbandgap_enable   84 um2     VREF at code 16 after en rises, 1.2059 to 1.2120 V
 ==================  =========  ====================================================
 
 Trim
@@ -263,8 +299,8 @@ above it rising. Code 16 is the untrimmed default.
 You can trim in one of two ways:
 
 #. Best trim. Measure VREF at each code over temperature and keep the code with the
-   smallest box tempco. This is what the benches do. It gives 20.5 to 21.4 ppm/C at
-   the corners, with code 18 at tt, ss_cold and ff_hot and code 19 at ss_3v0_low.
+   smallest box tempco. This is what the benches do. It gives 20.4 to 21.8 ppm/C at
+   the corners, with code 18 at tt and ss_cold and code 19 at ff_hot and ss_3v0_low.
 #. Single trim at 27 C. Measure VREF at 27 C and set the code whose VREF is nearest
    1.2162 V, the model's VREF at the best code at tt (the circuit reads 1.2163 V
    there). Over 1000 model draws at tt this keeps every part under 60 ppm/C (worst
@@ -281,20 +317,21 @@ records page explains the gap.
 Supply edges and start-up
 -------------------------
 
-A 2.5 V supply edge of 1 us in either direction moves VREF by at most 28.4 mV (at ss,
+A 2.5 V supply edge of 1 us in either direction moves VREF by at most 28.7 mV (at ss,
 3.0 V, low resistors and capacitors, 125 C), and VREF is back within 1 % in at most
-28 us. The 7.2 pF MIM filter across R2 and a 9 pF gate capacitor from vp to vdd hold
+29 us. The 7.2 pF MIM filter across R2 and a 9 pF gate capacitor from vp to vdd hold
 the loop through the edge.
 
 The start-up circuit pulls current out of vp and vpc until a replica of MN2 senses the
-loop running, then turns itself off. Each injector carries at most 0.9 of a pull-up
+loop running, then stops injecting. Each injector carries at most 0.9 of a pull-up
 current that a small self-biased reference sets, so the injection hardly changes with
-the supply. After a 10 us supply ramp from 0 V, VREF settles within 1 % in at most
-79.6 us (ss_cold, -40 C). On the way VREF stays at or below 1.283 V and the PTAT
-outputs at or below 1.77 times their final current, both at ss, low resistors and
-capacitors, with a 5.5 V supply and at -40 C. The injectors turn off only once the
-loop carries about its final current, so do not take VREF as valid until the start-up
-time has passed.
+the supply, and the injectors fire exactly once on every start. After a 10 us supply
+ramp from 0 V, VREF settles within 1 % in at most 80.4 us (ss_cold, -40 C). On
+the way VREF stays at or below 1.247 V and the PTAT outputs at or below 1.64 times
+their final current. The injectors turn off only once the loop carries about its final
+current (88 to 136 % of I1), so do not take VREF as valid until the start-up time has
+passed. The start-up's reference and pull-up keep running with the loop, which costs
+2.78 uA at tt and 5 V (see Supply current by block).
 
 .. figure:: startup.png
 
@@ -306,12 +343,77 @@ Brown-out
 
 A supply dip re-fires the start-up. After dips to 0.8 V and to 2.0 V, 2 us and 20 us
 long with 1 us edges, from 3.0 V and from 5.5 V, VREF stays at or below 1.211 V and is
-back within 1 % of its final value within 66.5 us of the supply's return (ss_cold,
+back within 1 % of its final value within 69.6 us of the supply's return (ss_cold,
 3.0 V, 125 C). During a dip to 0.8 V the loop stops, and VREF falls with the supply.
 
 .. figure:: brownout.png
 
    The four dips in the run with the slowest recovery (all blocks extracted, same run).
+
+Power-down
+----------
+
+Drive en low to power the IP down. The enable buffer turns en into pd and its
+complement pdb. With pd high the start-up pulls vp and vpc to vdd and vn and vnc to
+vss, so the mirror, its cascodes, the pair and the bias stack carry no current and
+iptat1 and iptat2 deliver none, and the kick chain and the start-up's reference stop
+with the injectors held off. The core pulls vref to vss through a long NMOS, and node
+B, node A and MN1's drain with it, so that the charge on the filter and on the pair's
+gates cannot push those nodes below ground. Every switch is long, and at ff, 5.5 V and
+125 C their leakage moves VREF by 12 uV while the IP runs.
+
+======================================  ============================  ==========  ===============
+figure                                  conditions                    value       limit
+======================================  ============================  ==========  ===============
+supply current, en low                  tt, 5.5 V, 27 C               0.22 nA     1 nA
+supply current, en low                  5.5 V, 125 C, every corner    0.81 nA     100 nA
+VREF after a ramp with en low           every corner and end          0.078 V     0.1 V
+supply current after that ramp          above the level after en      0.25 nA     1 nA
+                                        falls
+lowest node B while en falls            every corner and end          -0.104 V    at least -0.3 V
+lowest node A while en falls            every corner and end          -0.135 V    at least -0.3 V
+======================================  ============================  ==========  ===============
+
+When en rises with the supply up, the loop starts as it does from a supply ramp, and
+the injectors fire once:
+
+======================================  ============================  ==========  ===============
+figure                                  conditions                    value       limit
+======================================  ============================  ==========  ===============
+VREF within 1 % after en rises          every corner and end          75.8 us     100 us
+VREF peak after en rises                                              1.247 V     1.30 V
+PTAT output peak after en rises         over the final current        1.64        2
+VREF within 1 % after a toggle          en low for 2 us and 20 us     75.4 us     100 us
+VREF peak after a toggle                                              1.247 V     1.30 V
+======================================  ============================  ==========  ===============
+
+The figures come from the enable and off benches in ``bash .ci/run`` on commit
+c8bf5f1, with every block extracted, at tt, ss_cold, ff_hot and ss_3v0_low, at 3.0 and
+5.5 V and at -40 and 125 C.
+
+.. figure:: enable.png
+
+   The enable run with the slowest start from en: a ramp with en low, en high at
+   150 us, low for 2 us at 350 us and for 20 us at 550 us, and low again at 770 us (all
+   blocks extracted, ``bash .ci/run`` on commit c8bf5f1).
+
+Supply current by block
+-----------------------
+
+The supply current splits by block as below. Each block was fed through a sense source
+of its own (``make supply-table``, the supply_blocks deck on the schematics, run on
+commit c8bf5f1). The PTAT outputs are left out of the core's share.
+
+=========================  ==================  =====================
+block                      tt, 5 V, 27 C       ff, 5.5 V, 125 C
+=========================  ==================  =====================
+loop and output (core)     2.11 uA             3.09 uA
+bias stack                 0.84 uA             1.21 uA
+start-up                   2.78 uA             4.26 uA
+enable buffer              0.01 nA             0.12 nA
+trim inverters             0.03 nA             0.16 nA
+total                      5.73 uA             8.56 uA
+=========================  ==================  =====================
 
 Load on vref
 ------------
@@ -334,6 +436,8 @@ Model
 -----
 
 model/pucbandgap.va is a behavioural model for OpenVAF with the IP's own ports. Its
+outputs and bias current follow a smooth step in v(en), with no timer or event, so
+with en low VREF goes to vss and the PTAT outputs to zero. Its
 VREF is VBE2(T) + k3 (R2 / R1)(dVBE(T) + Vos(T)), with R2 / R1 taken from the trim pins,
 and its PTAT outputs are I1(T) times their mirror ratios. The supply enters VREF only
 through a fitted line-regulation term, so the model does not show start-up, dropout or
@@ -346,7 +450,7 @@ pucbandgap_fit.mod in its run folder). To use the model:
     openvaf model/pucbandgap.va -o pucbandgap.osdi
 
     .include pucbandgap_fit.mod
-    Nref vdd 0 vref iptat1 iptat2 trim4 trim3 trim2 trim1 trim0 pucbandgap_fit
+    Nref vdd 0 vref iptat1 iptat2 trim4 trim3 trim2 trim1 trim0 en pucbandgap_fit
     .control
     pre_osdi /full/path/pucbandgap.osdi
     ...
@@ -390,7 +494,9 @@ is common-centroid with dummies, its NMOS pair row and pnp array (Q2 in the cent
 MIM filter. The bias block's mirror units sit side by side between dummies under their
 cascodes. The start-up's replica row matches the core's pair row, with its pnp array in
 its own guard ring and the injectors on the edge that faces the core. The trim block's
-five inverters sit in one row, inputs on the bottom edge and outputs on the top.
+five inverters sit in one row, inputs on the bottom edge and outputs on the top, and
+the enable buffer's two inverters likewise, en in on the bottom edge and pd and pdb
+out on the top.
 
 .. figure:: core_layout.png
 

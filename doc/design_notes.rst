@@ -527,13 +527,12 @@ the loop did, and the replica sank MPU's current into its pnp array for good.
 Start-up that turns itself off
 ------------------------------
 
-The replica's second unit MSb now drains the reference's diode node nb instead of s.
-Once vn stands where MN1 carries the loop, MSb pulls nb below MNB's threshold, and the
-reference, the pull-up and the injectors stop together. When the loop stops (a
-brown-out or power-down), vn falls, the replica lets go and the kick chain starts the
-reference again, so there is no state to reset. The kick chain is the only part that
-keeps running. Its gates moved from ns to pd, the enable buffer's driven output, which
-turns it off in power-down and keeps its gate-to-well capacitance off every
+The first cut moved the replica's second unit MSb from s to the reference's diode
+node nb, so that once vn stood where MN1 carries the loop, MSb pulled nb below MNB's
+threshold and the reference, the pull-up and the injectors stopped together. When the
+loop stopped, vn fell, the replica let go and the kick chain started the reference
+again. The kick chain's gates moved from ns to pd, the enable buffer's driven output,
+which turns it off in power-down and keeps its gate-to-well capacitance off every
 high-impedance node.
 
 A chain of long PMOS with its gates at 0 V carries a current that hardly depends on
@@ -548,16 +547,49 @@ units  tt, 5 V    ss_cold    ff_hot
 48     0.084 uA   0.027 uA   0.089 uA
 =====  =========  =========  ==========
 
-The first cut had 36 units, about 0.1 uA, and the start-up block drew 0.155 uA at tt,
-5 V and 27 C (supply_blocks deck on the schematics). The startup row then read 96.0 us
-at ss_cold and 125 C on the schematic, 4 us from its limit. The chain is a distributed
-RC line of about 75 MOhm of channel against 0.9 pF of gate, and on its own it reached
-half its final current 8 us after the end of a 10 us ramp at ss and 3.0 V (transient
-of the chain alone, by hand). Until then the reference could not start. The chain was
-cut to 24 units, which starts the reference about 10 us sooner. The startup row reads
-84.9 us there, and the start-up block draws 0.22 uA, within its 0.3 uA budget but above
-the 0.1 uA planned for the chain. Every start-up and enable run fires the injectors
-exactly once (own rows startup_fires and enable_fires).
+With 36 units, about 0.1 uA, the start-up block drew 0.155 uA at tt, 5 V and 27 C
+(supply_blocks deck on the schematics), and the startup row read 96.0 us at ss_cold and
+125 C on the schematic, 4 us from its limit. The chain is a distributed RC line of
+about 75 MOhm of channel against 0.9 pF of gate, and on its own it reached half its
+final current 8 us after the end of a 10 us ramp at ss and 3.0 V (transient of the
+chain alone, by hand), so the reference started late. With 24 units the reference
+starts about 10 us sooner, the startup row read 84.9 us there, and the start-up block
+drew 0.22 uA, with 3.17 uA for the whole IP at tt and 5 V. Every start-up and enable run
+fired the injectors exactly once.
+
+That start-up could not be kept, because its running state has the reference at the
+edge of conduction, with nb held on the replica's source. ngspice then found no
+operating point at many points of a dc sweep, and its fall-back (a 10 us transient)
+stopped part way through the start-up, in no state of the circuit. The trim search
+read the loop as off at four of the 32 codes, or at every code on the extracted
+blocks, line regulation and PSR lost their figures at tt and ss_cold, and the model
+fit stopped on a loop it read as off. Starting guesses for the new nodes, more
+Newton iterations, a 1e13 Ohm shunt on every node and setting the trim bits without a
+reset did not help. A 200 us fall-back transient found the running state in an
+operating point, but in a dc sweep the points after it rang by 5 mV around their
+values, which read line regulation as 4.5 mV/V at ss_cold. A transient from the state
+that the failed points gave (I1 at 0.30 uA, vpc at 1.68 V) returned to the running
+state within 50 us, so the circuit itself has no second state. It is the dc analysis
+that fails. With MSb's drain back on s the reference keeps running, every dc point
+converges at the first try, and the trim search takes about 50 s at each corner
+again. The start-up then draws 2.78 uA at tt and 5 V (1.7 uA of it in the pull-up,
+which the replica sinks), and the IP 5.74 uA, against the 4.5 uA of the own row
+idle_current, which stays open in signoff/pending. The kick chain stays on pd with
+24 units.
+
+The drawn start-up first gave VREF a peak of 1.301 V and the PTAT outputs 2.01 times
+their final current at ff, 5.5 V and -40 C, where the schematic gave 1.225 V and 1.55.
+The layout drew the pull-up MPU as four 0.5 um fingers of a device shared with MPM and
+MPR. LVS merged them into the schematic's 2 um, but in the kit's binned models four
+narrow fingers carry more current than one wide device, so the pull-up was stronger,
+the replica tripped later (release at 170 % of I1) and the injection lasted longer. A
+schematic with four 0.5 um devices gave the same figures, and three gave 1.23 V but
+91.7 us of start-up at ss_cold and 125 C. MPU is drawn as one 2 um device again.
+
+With the reference running, the injectors release when I1 has reached 88 to 136 % of
+its final value (startup bench, all five blocks extracted, the four corners at 3.0 and
+5.5 V and at -40 and 125 C, ``bash .ci/run`` on commit c8bf5f1), against the 87 to
+156 % before this work. The release point stays open in signoff/pending.
 
 Bias stack at its budget
 ------------------------
@@ -616,11 +648,11 @@ to -0.36 V and a1 at -0.31 to -0.45 V, and holding a1 alone left node A at -0.46
 and MDC, 0.42/8 um) gives -0.124 V at worst over the corners (schematic).
 
 A dc sweep at ff_hot (ff, 5.5 V, resistors and capacitors low) from 25 to 125 C with and
-without the power-down switches (schematic netlists, by hand, before MDC was added) gave
-VREF of 1.205993 and 1.206011 V at 125 C, 18 uV apart (5 uV at 25 C). The switches'
-channel currents at 125 C were 0.04 pA into vref, vp and vpc each, 0.23 pA into vn,
-0.24 pA into vnc, 0.23 pA into node A and 14 pA into node B, against the budget of
-0.1 nA into vref and 0.4 nA in all.
+without the eleven power-down switches (schematic netlists of commit c8bf5f1, by hand)
+gave VREF of 1.205904 and 1.205916 V at 125 C, 12 uV apart (4 uV at 25 C). The
+switches' channel currents at 125 C were 0.04 pA into vref, vp and vpc each, 0.23 pA
+into vn, 0.24 pA into vnc, 0.23 pA into node A and into a1, and 14 pA into node B,
+against the budget of 0.1 nA into vref and 0.4 nA in all.
 
 The trapezoidal rule made the supply current ring by about 10 nA from one time step to
 the next with the IP off, on an average of 1 nA. The averages were right, but the off
@@ -630,8 +662,8 @@ deck printed its running figures as failed, and signoff set aside the whole run,
 off current included. The off current now comes from a deck of its own, a supply ramp
 with en held low.
 
-Noise at 10 Hz
---------------
+Noise at 10 Hz against the stretch figure
+-----------------------------------------
 
 The kit gives each pnp_05v5_W3p40L3p40 unit af = 1.3018 and kf = 4.9435e-11 (the pnp
 model card in libs.tech/combined/continuous/models_bjt.spice). A unit's base current

@@ -255,17 +255,19 @@ bias, start-up and trim blocks against the built netlists.
    * - E3
      - An off signal copied from vp turns the start-up off on its own injection.
      - serious
-     - The replica's second unit MSb, with its gate on vn, pulls the start-up
-       reference's diode node down once the loop runs, and lets go when vn falls. No
-       latch is used.
+     - The injectors stop when the replica of MN2, with its gate on vn, sinks the
+       pull-up's current. No copy of vp and no latch is used. A replica unit that also
+       turned the start-up's reference off was built and dropped, because ngspice then
+       found no dc operating point at many sweep points (design notes).
      - own rows startup_fires and enable_fires (at most one firing, every corner, both
        supply and temperature ends); startup and enable_settle
    * - E4
      - The 0.3 uA start-up budget leaves out the always-on kick chain.
      - minor
-     - The kick chain's gates sit on pd. It has 24 units, because 36 units started the
-       reference too late at ss_cold (design notes), so the start-up block draws
-       0.22 uA at tt and 5 V.
+     - The kick chain's gates sit on pd, with 24 units, because 36 started the
+       reference too late at ss_cold. The start-up's reference and pull-up keep
+       running, so the start-up draws 2.78 uA and the IP 5.74 uA at tt and 5 V. The
+       own row idle_current stays open in signoff/pending.
      - own row idle_current; the datasheet's supply current by block (make
        supply-table); the startup row at ss_cold, 3.0 V and -40 C
    * - E5

@@ -51,74 +51,100 @@ doc/records.rst keeps the model's records.
 
 ## Results
 
-The figures come from `signoff run` on each configuration in signoff/ on commit
-f2d9c49 on 2026-12-25, simulated with ngspice, and all five end in SIGNOFF PASS. CI
-(`bash .ci/run` on a clean clone with shared/ beside it) on commit 08bc624, which since
-then changed only documents, plots and drawing procedures shared between the layout
-scripts (the same GDS), gave the same values.csv for the whole circuit and SIGNOFF
-PASS on all five.
-In signoff/pucbandgap.toml every block is the netlist that Magic extracted from its
-layout (capacitance only), and the top level adds its estimated wire loads. In a
-block's own configuration that block is extracted, and the other blocks run as their
-schematics without wire loads, because the deck includes them. The worst corner is
-the one where the figure is closest to its limit. The corners are tt, ss_cold and
-ff_hot of the specification and ss_3v0_low (ss, 3.0 V, -40 C, res and cap low), a
-crossing kept as a corner.
+The figures come from `bash .ci/run` on a clean clone of commit c8bf5f1 with shared/
+beside it, on 2026-12-25, simulated with ngspice. The commits after it change only
+documents and plots. The run took 10 min 46 s on 8 cores. 59 tests passed, the listed
+miss still misses, and the five block configurations end in SIGNOFF PASS. The whole
+circuit ends in SIGNOFF OPEN, because the own row idle_current is missed and listed in
+signoff/pending. In signoff/pucbandgap.toml every block is the netlist that Magic
+extracted from its layout (capacitance only), and the top level adds its estimated wire
+loads. In a block's own configuration that block is extracted, and the other blocks run
+as their schematics without wire loads, because the deck includes them. The worst
+corner is the one where the figure is closest to its limit. The corners are tt,
+ss_cold and ff_hot of the specification and ss_3v0_low (ss, 3.0 V, -40 C, res and cap
+low), a crossing kept as a corner.
 
 | row | figure | worst at | limit | status | netlist |
 |---|---|---|---|---|---|
-| vref_untrimmed | 1.2120 V | tt | 1.10 to 1.30 V | met | all four blocks extracted |
-| tempco | 21.39 ppm/C | ff_hot | 60 ppm/C | met | all four blocks extracted |
-| tempco_mismatch | 23.10 ppm/C | tt, sample 5 of 30 | 100 ppm/C | met | all four blocks extracted |
-| tempco_stretch | 21.39 ppm/C | ff_hot | 30 ppm/C (stretch) | met | all four blocks extracted |
-| line_regulation | 0.445 mV/V | ss_3v0_low, 27 C | 3 mV/V | met | all four blocks extracted |
-| psr_1khz | 56.8 dB | ss_cold, 3.3 V | 40 dB | met | all four blocks extracted |
-| supply_current | 8.49 uA | tt, 5 V, 27 C | 10 uA | met | all four blocks extracted |
-| startup | 79.6 us | ss_cold, -40 C | 100 us | met | all four blocks extracted |
-| model_agreement | 0.191 mV | ss_cold | 2 mV | met | model/pucbandgap.va against all four blocks extracted |
-| function_typical | 1.057 uA | tt | 0.9 to 1.1 uA | met | all four blocks extracted |
-| function_corners | 0.747 uA | ss_cold | 0.6 to 1.7 uA | met | all four blocks extracted |
-| loop_gain | 0.646 | ss_cold | 0.8 | met | all four blocks extracted |
-| noise_10hz | 28.1 uV/rtHz | ss_cold | 10 uV/rtHz (stretch) | missed, pending | all four blocks extracted |
-| startup_vpc_high (own) | 69.5 us | ss_cold, -40 C | 100 us | met | all four blocks extracted |
-| supply_step (own) | 28.1 us | ss_cold, 125 C | 100 us | met | all four blocks extracted |
-| supply_edge (own) | 28.4 mV | ss_3v0_low, 125 C | 30 mV | met | all four blocks extracted |
-| vref_spread (own) | 7.3 mV sigma | tt, 30 samples | 15 mV | met | all four blocks extracted |
+| vref_untrimmed | 1.2119 V | tt | 1.10 to 1.30 V | met | all five blocks extracted |
+| tempco | 21.81 ppm/C | ff_hot | 60 ppm/C | met | all five blocks extracted |
+| tempco_mismatch | 24.60 ppm/C | tt, sample 19 of 30 | 100 ppm/C | met | all five blocks extracted |
+| tempco_stretch | 21.81 ppm/C | ff_hot | 30 ppm/C (stretch) | met | all five blocks extracted |
+| line_regulation | 0.420 mV/V | ss_3v0_low, 27 C | 3 mV/V | met | all five blocks extracted |
+| psr_1khz | 56.6 dB | ss_cold, 3.3 V | 40 dB | met | all five blocks extracted |
+| supply_current | 5.74 uA | tt, 5 V, 27 C | 10 uA | met | all five blocks extracted |
+| startup | 80.4 us | ss_cold, -40 C | 100 us | met | all five blocks extracted |
+| model_agreement | 0.188 mV | ss_cold | 2 mV | met | model/pucbandgap.va against all five blocks extracted |
+| function_typical | 1.057 uA | tt | 0.9 to 1.1 uA | met | all five blocks extracted |
+| function_corners | 0.747 uA | ss_cold | 0.6 to 1.7 uA | met | all five blocks extracted |
+| loop_gain | 0.646 | ss_cold | 0.8 | met | all five blocks extracted |
+| noise_10hz | 28.1 uV/rtHz | ss_cold | 10 uV/rtHz (stretch) | missed, pending | all five blocks extracted |
+| startup_vpc_high (own) | 69.4 us | ss_cold, -40 C | 100 us | met | all five blocks extracted |
+| supply_step (own) | 28.6 us | ss_cold, 125 C | 100 us | met | all five blocks extracted |
+| supply_edge (own) | 28.7 mV | ss_3v0_low, 125 C | 30 mV | met | all five blocks extracted |
+| vref_spread (own) | 8.4 mV sigma | tt, 30 samples | 15 mV | met | all five blocks extracted |
 | pnp_ratio (own) | 4.068 | ss_cold | 3.8 to 4.2 | met | model fit of the extracted core |
-| startup_vref_peak (own) | 1.283 V | ss_3v0_low, 5.5 V, -40 C | 1.30 V | met | all four blocks extracted |
-| startup_iptat_peak (own) | 1.77 times final | ss_3v0_low, 5.5 V, -40 C | 2 | met | all four blocks extracted |
-| brownout_vref_peak (own) | 1.211 V | ss_3v0_low, 5.5 V, -40 C | 1.30 V | met | all four blocks extracted |
-| brownout_recovery (own) | 66.5 us | ss_cold, 3.0 V, 125 C | 100 us | met | all four blocks extracted |
-| core_vref | 1.2056 V | ff_hot | 1.10 to 1.30 V | met | core extracted, others schematic |
-| bias_line_regulation | 0.324 mV/V | ff_hot, 27 C | 3 mV/V | met | bias extracted, others schematic |
-| startup_settle | 77.1 us | ss_cold, -40 C | 100 us | met | start-up extracted, others schematic |
-| trim_vref | 1.1580 to 1.2504 V | ff_hot, code 31 | 1.10 to 1.30 V | met | trim extracted, others schematic |
+| startup_vref_peak (own) | 1.247 V | ss_3v0_low, 5.5 V, -40 C | 1.30 V | met | all five blocks extracted |
+| startup_iptat_peak (own) | 1.64 times final | ss_3v0_low, 5.5 V, -40 C | 2 | met | all five blocks extracted |
+| startup_fires (own) | 1 | every corner and end | 1 | met | all five blocks extracted |
+| brownout_vref_peak (own) | 1.211 V | ss_3v0_low, 5.5 V, -40 C | 1.30 V | met | all five blocks extracted |
+| brownout_recovery (own) | 69.6 us | ss_cold, 3.0 V, 125 C | 100 us | met | all five blocks extracted |
+| idle_current (own) | 5.74 uA | tt, 5 V, 27 C | 4.5 uA | missed, pending | all five blocks extracted |
+| mirror_headroom (own) | 0.508 V | ss_cold, -40 C | at least 0.42 V | met | all five blocks extracted |
+| mirror_headroom_hot (own) | 0.985 V | ss_cold, 125 C | at least 0.67 V | met | all five blocks extracted |
+| mn1_headroom (own) | 0.361 V | ff_hot, -40 C | at least 0.08 V | met | all five blocks extracted |
+| off_current (own) | 0.219 nA | tt, 5.5 V, 27 C | 1 nA | met | all five blocks extracted |
+| off_current_hot (own) | 0.813 nA | ff_hot, 5.5 V, 125 C | 100 nA | met | all five blocks extracted |
+| enable_settle (own) | 75.8 us | ss_cold, 3.0 V, 125 C | 100 us | met | all five blocks extracted |
+| enable_vref_peak (own) | 1.247 V | ss_3v0_low, 5.5 V, -40 C | 1.30 V | met | all five blocks extracted |
+| enable_iptat_peak (own) | 1.64 times final | ss_3v0_low, 5.5 V, -40 C | 2 | met | all five blocks extracted |
+| enable_fires (own) | 1 | every corner and end | 1 | met | all five blocks extracted |
+| enable_toggle_recovery (own) | 75.4 us | ss_cold, 3.0 V, 125 C | 100 us | met | all five blocks extracted |
+| enable_toggle_peak (own) | 1.247 V | ss_3v0_low, 5.5 V, -40 C | 1.30 V | met | all five blocks extracted |
+| ramp_disabled (own) | 0.078 V | ss_3v0_low, 5.5 V, -40 C | 0.1 V | met | all five blocks extracted |
+| ramp_disabled_current (own) | 0.25 nA | ff_hot, 5.5 V, -40 C | 1 nA | met | all five blocks extracted |
+| node_b_min (own) | -0.104 V | ss_cold, 5.5 V, 125 C | at least -0.3 V | met | all five blocks extracted |
+| node_a_min (own) | -0.135 V | ss_3v0_low, 5.5 V, -40 C | at least -0.3 V | met | all five blocks extracted |
+| core_vref | 1.2055 V | ff_hot | 1.10 to 1.30 V | met | core extracted, others schematic |
+| bias_line_regulation | 0.300 mV/V | ff_hot, 27 C | 3 mV/V | met | bias extracted, others schematic |
+| startup_settle | 78.0 us | ss_cold, -40 C | 100 us | met | start-up extracted, others schematic |
+| trim_vref | 1.1579 to 1.2503 V | ff_hot, code 31 | 1.10 to 1.30 V | met | trim extracted, others schematic |
 | trim_monotonic (own) | 1.61 mV | ss_cold | at least 0.5 mV | met | trim extracted, others schematic |
 | trim_bit_weight (own) | 0.939 to 1.008 | tt | 0.75 to 1.25 | met | trim extracted, others schematic |
+| enable_vref | 1.2059 V | ff_hot | 1.10 to 1.30 V | met | enable buffer extracted, others schematic |
 
 | block | area | plan's budget | DRC, LVS, extraction |
 |---|---|---|---|
 | pucbandgap_core | 19576 um2 | 20000 um2 | pass |
-| pucbandgap_bias | 1148 um2 | 2000 um2 | pass |
-| pucbandgap_startup | 3906 um2 | 4000 um2 | pass |
+| pucbandgap_bias | 1721 um2 | 2000 um2 | pass |
+| pucbandgap_startup | 3984 um2 | 4000 um2 | pass |
 | pucbandgap_trim | 194 um2 | 2000 um2 | pass |
-| whole IP, blocks only | 24824 um2 | 30000 um2 | the top level is not drawn |
+| pucbandgap_enable | 84 um2 | none (goal 500 um2) | pass |
+| whole IP, blocks only | 25558 um2 | 30000 um2 | the top level is not drawn |
 
 Each block's area is a goal of its configuration, and DRC runs both KLayout's deck and
-Magic's full rules. Of the planted faults, the layout fault (one Q1 emitter left off
-its net) fails the core's LVS, the model fault (a dummy pnp drawn into Q1) reads
-pnp_ratio 5.09 to 5.10 at every corner, the start-up fault (the start-up's vp and vpc
-ports on nets of their own) leaves no settle time in any run, and the trim fault (b1
-and b2 swapped in the top level) reads bit weights of 0.49 to 1.99. The trim search
-picks code 18 at tt, ss_cold and ff_hot and 19 at ss_3v0_low. The start-up releases
-its injectors when I1 has reached 87 to 156 % of its final value, later than the 20 to
-50 % that was planned (see doc/design_notes.rst). doc/datasheet.rst gives every figure
-with its conditions, and doc/records.rst the model's sweeps over all codes and mismatch
-draws.
+Magic's full rules. The planted faults were read in their logs from the same run. The
+layout fault (one Q1 emitter left off its net) fails the core's LVS on an unmatched pnp
+emitter. The model fault (a dummy pnp drawn into Q1) reads pnp_ratio 5.09 to 5.10. The
+start-up fault (the start-up's vp and vpc ports on nets of their own) leaves VREF at
+0.22 V and I1 at 26 pA at 400 us. The trim fault (b1 and b2 swapped in the top level)
+reads bit weights of 0.49 to 1.99. The power-down fault (pd and pdb swapped at the
+start-up in the top level) lets the start-up run with en low, which lifts the off
+current to 124.8 uA and VREF to 2.08 V. The trim search picks code 18 at tt and
+ss_cold and 19 at ff_hot and ss_3v0_low. The start-up releases its injectors when I1 has reached 88 to 136 % of its
+final value, later than the 20 to 50 % that was planned (see doc/design_notes.rst).
+
+The supply current is 5.74 uA at tt and 5 V, down from 8.49 uA, because the bias stack
+was cut to 0.84 uA. The plan's 3.4 uA needed the start-up to turn its own reference off
+once the loop runs. That version drew 3.17 uA, but ngspice then found no dc operating
+point at many points of the trim search and the line-regulation sweep, so the
+reference keeps running and the start-up draws 2.78 uA (doc/design_notes.rst).
+doc/datasheet.rst gives every figure with its conditions, and doc/records.rst the
+model's sweeps over all codes and mismatch draws.
 
 Everything that is not met yet is listed in `signoff/pending`, which CI prints: the
-noise stretch figure, the start-up release point and the dVBE band of design review
-finding R6, whose test stays as a listed miss.
+idle current, the noise stretch figure, the start-up release point and the dVBE band
+of design review finding R6, whose test stays as a listed miss.
 
 ## Ports
 
@@ -129,6 +155,7 @@ finding R6, whose test stays as a listed miss.
 | vref | output | 1.2 V, about 1.1 MOhm source impedance, for gate loads only |
 | iptat1, iptat2 | output | 1 uA PTAT currents at 27 C, sourced into 0 V to vdd - 0.8 V |
 | trim4 to trim0 | input | R2 trim code at 0 V or vdd; a 1 puts its segment in series |
+| en | input | 0 V powers the IP down, vdd runs it; held at vdd through 10 kOhm in every bench of the specification |
 
 Code 16 is the untrimmed default. A higher code gives a larger R2, a higher VREF and a
 more positive temperature slope.
@@ -141,7 +168,7 @@ make, and `signoff`. `signoff` is the project's sign-off tool and is required: o
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
-From the project's root, the main job builds the netlists and the four layouts, and
+From the project's root, the main job builds the netlists and the five layouts, and
 prints the sign-off tables of the whole circuit and of each drawn block:
 
     make signoff
@@ -154,11 +181,12 @@ runs, then the listed misses, run with:
 Outside CI, `make records` fits the model at each corner and from 30 mismatch samples
 and runs its records into build/records/ (about 10 minutes), and `make plots` draws the
 datasheet's plots into doc/ from the last whole sign-off run and those records. `make
-plots` installs gnuplot when it is missing.
+plots` installs gnuplot when it is missing. `make supply-table` splits the supply
+current by block on the schematics, for the datasheet's table.
 
-`bash .ci/run` installs the missing system packages, builds the netlists and the four
+`bash .ci/run` installs the missing system packages, builds the netlists and the five
 layouts, runs both with an empty home folder and prints `signoff/pending`. On a clean
-clone with 8 cores it took 8 min 32 s (commit 08bc624), most of it in the
+clone with 8 cores it took 10 min 46 s (commit c8bf5f1), most of it in the
 whole-circuit sign-off. While you work on one bench,
 `signoff sim signoff/pucbandgap.toml BENCH --corner tt` runs it alone.
 
