@@ -302,17 +302,18 @@ You can trim in one of two ways:
    smallest box tempco. This is what the benches do. It gives 20.4 to 21.8 ppm/C at
    the corners, with code 18 at tt and ss_cold and code 19 at ff_hot and ss_3v0_low.
 #. Single trim at 27 C. Measure VREF at 27 C and set the code whose VREF is nearest
-   1.2162 V, the model's VREF at the best code at tt (the circuit reads 1.2163 V
+   1.2161 V, the model's VREF at the best code at tt (the circuit reads 1.2163 V
    there). Over 1000 model draws at tt this keeps every part under 60 ppm/C (worst
-   54.2, median 25.0 ppm/C) and VREF within a sigma of 0.66 mV, but 19 % of the parts
-   exceed 30 ppm/C (doc/records.rst).
+   59.0, median 26.2 ppm/C, ``make records`` on commit c8bf5f1) and VREF within a
+   sigma of 0.66 mV, but 28 % of the parts exceed 30 ppm/C (doc/records.rst). The
+   worst part is within 1 ppm/C of the limit, so use the best trim where you can.
 
 VREF after best trim spreads with the pair offset, which the trim can't remove. Over
 200 mismatch samples at tt on the extracted core (``signoff sim signoff/pucbandgap.toml
 tempco --corner tt --samples 200`` on commit ee1642a, outside CI) it lay within 1.1927
 to 1.2449 V with a sigma of 9.24 mV, at best codes 12 to 25, and the tempco after trim
-within 18.6 to 24.8 ppm/C. The model's 1000 draws give a sigma of only 4.78 mV, and the
-records page explains the gap.
+within 18.6 to 24.8 ppm/C. The model's 1000 draws gave a sigma of only 4.78 mV on that
+commit (5.84 mV on commit c8bf5f1), and the records page explains the gap.
 
 Supply edges and start-up
 -------------------------
@@ -336,7 +337,7 @@ passed. The start-up's reference and pull-up keep running with the loop, which c
 .. figure:: startup.png
 
    Start-up at tt at -40 C with 3.0 and 5.5 V, and the run with the highest VREF
-   (all blocks extracted, ``signoff run signoff/pucbandgap.toml`` on commit f2d9c49).
+   (all blocks extracted, ``bash .ci/run`` on commit c8bf5f1).
 
 Brown-out
 ---------
@@ -462,8 +463,9 @@ Plots
 
 Each plot names in its caption the command that made it. ``make plots`` draws them
 from the last ``signoff run signoff/pucbandgap.toml``, the draws of ``make records``
-and the four layouts that ``make layout`` writes. The plots below come from the run on
-commit f2d9c49 and from ``make records`` on the same commit.
+and the five layouts that ``make layout`` writes. The plots below come from the run on
+commit c8bf5f1 (``bash .ci/run`` on a clean clone) and from ``make records`` on the
+same commit.
 
 .. figure:: vref_temperature.png
 
@@ -513,3 +515,7 @@ out on the top.
 .. figure:: trim_layout.png
 
    pucbandgap_trim as drawn.
+
+.. figure:: enable_layout.png
+
+   pucbandgap_enable as drawn.

@@ -679,7 +679,7 @@ proc plots::enable {runs caption} {
             "[plots::quote $path] using 1:5 axes x1y2 with lines lw 1 dt 3 lc rgb '[plots::color 0]' title 'iptat1'" \
             "[plots::quote $path] using 1:3 with lines lw 1 lc rgb '[plots::color 1]' title 'en'" \
             "[plots::quote $path] using 1:2 with lines lw 1 dt 2 lc rgb '[plots::color 2]' title 'VDD'"]]]
-    plots::draw enable "Ramp with en low, en high at 150 us, low for 2 us and 20 us, low again at 770 us, [dict get $slowest corner], $temperature $degree, $supply V" $caption $body
+    plots::draw enable "Power-down and enable, [dict get $slowest corner], $temperature $degree, $supply V" $caption $body
     return [dict get $slowest where]
 }
 
