@@ -628,6 +628,21 @@ broke Magic's rule against overlapping subcells, so every NMOS after the first l
 out its shared bar's contacts, and a long via stack on MPD1's gate bar shorted vpc to
 the vdd jog below QN.
 
+Drawing the power-down switches and the enable buffer
+-----------------------------------------------------
+
+The four pull-downs of the core sit in an empty corner under the filter, left of the
+pnp array, and the core kept its outline. Magic's minimum area rule for metal3 (met3.6)
+failed on the small landing under the via stack from MDR's drain to the filter's top
+plate, which a 0.6 um square pad fixed. The start-up's kick chain grew to 24 units, and
+drawn the old way, in rows on shared ring bars, the chain and the seven switches alone
+came to about 4150 um2 against the block's 4000 um2. The chain's rows are now drawn
+without rings of their own, 0.72 um apart inside one n-tap ring, and the block came to
+3984 um2 once the ns switch and the one-device pull-up were added. Two metal3 width
+errors (met3.1) came from the vp and vpc stubs, which stopped at the centre of their
+risers, and the stubs now run to the riser's far edge. The enable buffer reuses the
+trim block's inverter columns and passed DRC and LVS at its first run.
+
 Power-down and the nodes below ground
 -------------------------------------
 
