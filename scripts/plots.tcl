@@ -638,15 +638,21 @@ proc plots::startup {runs caption} {
         [lmap run $chosen {dict get $run where}]]
 }
 
-# Draw the slowest brown-out run
-proc plots::brownout {runs caption} {
-    variable degree
+# Pick the run with the largest figure under a key
+proc plots::slowest {runs key} {
     set slowest [lindex $runs 0]
     foreach run $runs {
-        if {[dict get $run recover_us] > [dict get $slowest recover_us]} {
+        if {[dict get $run $key] > [dict get $slowest $key]} {
             set slowest $run
         }
     }
+    return $slowest
+}
+
+# Draw the slowest brown-out run
+proc plots::brownout {runs caption} {
+    variable degree
+    set slowest [plots::slowest $runs recover_us]
     regexp {temp=(\S+) vdd=(\S+)} [dict get $slowest where] -> temperature supply
     set path [plots::write_data brownout \
         [lmap row [dict get $slowest rows] {list [expr {[lindex $row 0] * 1e6}] [lindex $row 1] [lindex $row 2]}]]
@@ -662,12 +668,7 @@ proc plots::brownout {runs caption} {
 # Draw the enable run with the slowest start from en
 proc plots::enable {runs caption} {
     variable degree
-    set slowest [lindex $runs 0]
-    foreach run $runs {
-        if {[dict get $run settle_us] > [dict get $slowest settle_us]} {
-            set slowest $run
-        }
-    }
+    set slowest [plots::slowest $runs settle_us]
     regexp {temp=(\S+) vdd=(\S+)} [dict get $slowest where] -> temperature supply
     set path [plots::write_data enable \
         [lmap row [dict get $slowest rows] {list [expr {[lindex $row 0] * 1e6}] [lindex $row 1] [lindex $row 2] [lindex $row 3] [lindex $row 4]}]]
