@@ -575,7 +575,10 @@ converges at the first try, and the trim search takes about 50 s at each corner
 again. The start-up then draws 2.78 uA at tt and 5 V (1.7 uA of it in the pull-up,
 which the replica sinks), and the IP 5.74 uA, against the 4.5 uA of the own row
 idle_current, which stays open in signoff/pending. The kick chain stays on pd with
-24 units.
+24 units. A pull-up of half the width (MPU at 1/4 um, the startup and enable decks and
+the supply_blocks deck on a scratch copy of the schematic netlists, by hand) cut the
+start-up to 2.08 uA and the IP to 5.03 uA, still over 4.5 uA, and slowed the start-up
+at ss_cold and -40 C to 109.0 us, against the 100 us row, so it was not taken.
 
 The drawn start-up first gave VREF a peak of 1.301 V and the PTAT outputs 2.01 times
 their final current at ff, 5.5 V and -40 C, where the schematic gave 1.225 V and 1.55.
