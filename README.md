@@ -54,9 +54,9 @@ doc/records.rst keeps the model's records.
 The figures come from `bash .ci/run` on a clean clone of commit c8bf5f1 with shared/
 beside it, on 2026-12-25, simulated with ngspice. The same run on commit f820e2b, which
 since then changed only documents, plots and the pending list's wording, gave identical
-values.csv files in all six configurations and took 11 min 5 s on 8 cores. The two
-commits after it change only a comment in the start-up writer and the plot script,
-whose plots came out identical. 59 tests passed, the listed miss still misses, and the
+values.csv files in all six configurations and took 11 min 5 s on 8 cores. The commits
+after it change only documents, the pending list's wording, a comment in the start-up
+writer and the plot script, whose plots came out identical. 59 tests passed, the listed miss still misses, and the
 five block configurations end in SIGNOFF PASS. The whole
 circuit ends in SIGNOFF OPEN, because the own row idle_current is missed and listed in
 signoff/pending. In signoff/pucbandgap.toml every block is the netlist that Magic
