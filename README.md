@@ -35,9 +35,9 @@ capacitor from vp to vdd holds VREF through fast supply edges. A bias stack of
 over its own pnp array. While the loop is off, two injectors pull vp and vpc low, each
 bounded to 0.9 of a pull-up that comes from a small self-biased reference, so VREF
 stays below 1.30 V and the PTAT outputs below twice their final current at power-up.
-Once the loop runs, the replica pulls that reference down, and the whole start-up
-stops except a long kick chain of about 0.2 uA, which restarts it whenever the loop
-stops. The en pin powers the IP down: vp and vpc go to vdd, vn and vnc to vss, the
+Once the loop runs, the replica sinks the pull-up's current and the injectors stop.
+The pull-up and its reference keep running (2.8 uA), and a long kick chain on pd starts
+that reference from zero. The en pin powers the IP down: vp and vpc go to vdd, vn and vnc to vss, the
 start-up stops, and vref, node B, node A and MN1's drain are pulled to vss. All five
 blocks are drawn in Magic, and every row runs on the five extracted blocks with only
 the top level's wiring in SPICE, which carries estimated wire loads.
