@@ -49,7 +49,7 @@ meas tran vref_disabled max v(vref) from=0 to=150u
 let off_na = -idd_off * 1e9
 echo "off level after en falls: $&off_na nA"
 let ramp_excess_na = abs(idd_off - idd_ramp) * 1e9
-echo "ramp with en low: vref at most $&vref_disabled V, $&ramp_excess_na nA above the off level"
+echo "ramp with en low: vref at most $&vref_disabled V, supply current $&ramp_excess_na nA from the off level"
 echo "ramp_vref = $&vref_disabled"
 echo "ramp_excess_na = $&ramp_excess_na"
 

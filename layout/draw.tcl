@@ -122,6 +122,31 @@ proc tap_ring {tap x1 y1 x2 y2} {
     }
 }
 
+# Place inverter columns from x on, NMOS below and PMOS above, and tie their sources
+# The devices are turned so that the gate bars sit on the left and line up. The PMOS
+# rings abut, so every PMOS after the first leaves out the contacts of its shared
+# left side (gbc before turning). The NMOS rings keep the PMOS pitch and stand apart
+# with full contacts. Returns the right edge of the last PMOS ring.
+proc inverter_columns {suffixes nmos pmos x edge channel} {
+    foreach suffix $suffixes {
+        set shared {}
+        if {$suffix ne [lindex $suffixes 0]} {
+            set shared {gbc 0}
+        }
+        place MN$suffix nfet_g5v0d10v5 [concat $nmos viagr 100] $x $edge 1
+        set row_y [expr {[ring MN$suffix top] + $channel}]
+        place MP$suffix pfet_g5v0d10v5 [concat $pmos viagl 90 $shared] $x $row_y 1
+        set x [ring MP$suffix right]
+    }
+
+    # Tie the sources to the rings on local interconnect
+    foreach suffix $suffixes {
+        rect locali [gate MN$suffix left] [ring MN$suffix bottom] [gate MN$suffix right] [strip MN$suffix 0]
+        rect locali [gate MP$suffix left] [strip MP$suffix 1] [gate MP$suffix right] [ring MP$suffix top]
+    }
+    return $x
+}
+
 # Record the ring, gate, contact strips and gate bar of a placed device
 proc measure {name} {
     global geom contact_offset

@@ -14,31 +14,13 @@ set wire_w 0.3
 source [file join [file dirname [info script]] draw.tcl]
 begin_cell pucbandgap_enable
 
-# Place one column per inverter, NMOS below and PMOS above
-# The devices are turned so that the gate bars sit on the left and line up. The
-# second PMOS ring abuts the first and leaves out the contacts of its shared side.
-set x $margin
-foreach k $stages {
-    set shared {}
-    if {$k != [lindex $stages 0]} {
-        set shared {gbc 0}
-    }
-    place MN$k nfet_g5v0d10v5 [concat $nmos viagr 100] $x $edge 1          ;# inverter $k pull-down
-    set row_y [expr {[ring MN$k top] + $channel}]
-    place MP$k pfet_g5v0d10v5 [concat $pmos viagl 90 $shared] $x $row_y 1 ;# inverter $k pull-up
-    set x [ring MP$k right]
-}
+# Place the two inverter columns
+set x [inverter_columns $stages $nmos $pmos $margin $edge $channel]
 set vss_y [ring MN1 bottom]
 set vdd_y [ring MP1 top]
 set width [grid [expr {$x + $margin}]]
 set height [grid [expr {$vdd_y + $edge}]]
 puts [format "layout: enable %.2f x %.2f um" $width $height]
-
-# Tie the sources to the rings on local interconnect
-foreach k $stages {
-    rect locali [gate MN$k left] [ring MN$k bottom] [gate MN$k right] [strip MN$k 0]
-    rect locali [gate MP$k left] [strip MP$k 1] [gate MP$k right] [ring MP$k top]
-}
 
 # Run the vss and vdd rails along the outer ring sides
 rect metal1 [expr {$margin - 0.145}] [expr {$vss_y - 0.4}] [expr {$x + 0.145}] [expr {$vss_y + 0.145}]

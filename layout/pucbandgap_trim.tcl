@@ -14,33 +14,13 @@ set wire_w 0.3
 source [file join [file dirname [info script]] draw.tcl]
 begin_cell pucbandgap_trim
 
-# Place one column per bit, NMOS below and PMOS above, turned so that the
-# gate bars sit on the left and line up
-# The PMOS rings abut, so every PMOS after the first leaves out the contacts of
-# its shared left side (gbc before turning). The NMOS rings keep the PMOS pitch
-# and stand apart with full contacts.
-set x $margin
-foreach bit $bits {
-    set shared {}
-    if {$bit != [lindex $bits 0]} {
-        set shared {gbc 0}
-    }
-    place MN$bit nfet_g5v0d10v5 [concat $nmos viagr 100] $x $edge 1          ;# bit $bit pull-down
-    set row_y [expr {[ring MN$bit top] + $channel}]
-    place MP$bit pfet_g5v0d10v5 [concat $pmos viagl 90 $shared] $x $row_y 1 ;# bit $bit pull-up
-    set x [ring MP$bit right]
-}
+# Place one inverter column per bit
+set x [inverter_columns $bits $nmos $pmos $margin $edge $channel]
 set vss_y [ring MN[lindex $bits 0] bottom]
 set vdd_y [ring MP[lindex $bits 0] top]
 set width [grid [expr {$x + $margin}]]
 set height [grid [expr {$vdd_y + $edge}]]
 puts [format "layout: trim %.2f x %.2f um" $width $height]
-
-# Tie the sources to the rings on local interconnect
-foreach bit $bits {
-    rect locali [gate MN$bit left] [ring MN$bit bottom] [gate MN$bit right] [strip MN$bit 0]
-    rect locali [gate MP$bit left] [strip MP$bit 1] [gate MP$bit right] [ring MP$bit top]
-}
 
 # Run the vss and vdd rails along the outer ring sides
 rect metal1 [expr {$margin - 0.145}] [expr {$vss_y - 0.4}] [expr {$x + 0.145}] [expr {$vss_y + 0.145}]
