@@ -52,11 +52,10 @@ doc/records.rst keeps the model's records.
 ## Results
 
 The figures come from `bash .ci/run` on a clean clone of commit c8bf5f1 with shared/
-beside it, on 2026-12-25, simulated with ngspice. The same run on commit f820e2b, which
-since then changed only documents, plots and the pending list's wording, gave identical
-values.csv files in all six configurations and took 11 min 5 s on 8 cores. The commits
-after it change only documents, the pending list's wording, a comment in the start-up
-writer and the plot script, whose plots came out identical. 59 tests passed, the listed miss still misses, and the
+beside it, on 2026-12-25, simulated with ngspice. The same run on commit 6cc57e7, which since then changed only documents, plots, the
+pending list's wording, comments, a log line and the trim and enable layout scripts
+(the same GDS, drawn through one shared procedure), gave identical values.csv files in
+all six configurations and took 11 min 0 s on 8 cores. 59 tests passed, the listed miss still misses, and the
 five block configurations end in SIGNOFF PASS. The whole
 circuit ends in SIGNOFF OPEN, because the own row idle_current is missed and listed in
 signoff/pending. In signoff/pucbandgap.toml every block is the netlist that Magic
@@ -189,7 +188,7 @@ current by block on the schematics, for the datasheet's table.
 
 `bash .ci/run` installs the missing system packages, builds the netlists and the five
 layouts, runs both with an empty home folder and prints `signoff/pending`. On a clean
-clone with 8 cores it took 11 min 5 s (commit f820e2b), most of it in the
+clone with 8 cores it took 11 min 0 s (commit 6cc57e7), most of it in the
 whole-circuit sign-off. While you work on one bench,
 `signoff sim signoff/pucbandgap.toml BENCH --corner tt` runs it alone.
 
