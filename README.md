@@ -52,19 +52,20 @@ doc/records.rst keeps the model's records.
 ## Results
 
 The figures come from `bash .ci/run` on a clean clone of commit c8bf5f1 with shared/
-beside it, on 2026-12-25, simulated with ngspice. The same run on commit 6cc57e7, which since then changed only documents, plots, the
-pending list's wording, comments, a log line and the trim and enable layout scripts
-(the same GDS, drawn through one shared procedure), gave identical values.csv files in
-all six configurations and took 11 min 0 s on 8 cores. 59 tests passed, the listed miss still misses, and the
-five block configurations end in SIGNOFF PASS. The whole
-circuit ends in SIGNOFF OPEN, because the own row idle_current is missed and listed in
-signoff/pending. In signoff/pucbandgap.toml every block is the netlist that Magic
-extracted from its layout (capacitance only), and the top level adds its estimated wire
-loads. In a block's own configuration that block is extracted, and the other blocks run
-as their schematics without wire loads, because the deck includes them. The worst
-corner is the one where the figure is closest to its limit. The corners are tt,
-ss_cold and ff_hot of the specification and ss_3v0_low (ss, 3.0 V, -40 C, res and cap
-low), a crossing kept as a corner.
+beside it, on 2026-12-25, simulated with ngspice. The same run on commit 6cc57e7,
+which since then changed only documents, plots, the pending list's wording, comments,
+a log line and the trim and enable layout scripts (the same GDS, drawn through one
+shared procedure), gave identical values.csv files in all six configurations and took
+11 min 0 s on 8 cores. 59 tests passed, the listed miss still misses, and the five
+block configurations end in SIGNOFF PASS. The whole circuit ends in SIGNOFF OPEN,
+because the own row idle_current is missed and listed in signoff/pending. In
+signoff/pucbandgap.toml every block is the netlist that Magic extracted from its
+layout (capacitance only), and the top level adds its estimated wire loads. In a
+block's own configuration that block is extracted, and the other blocks run as their
+schematics without wire loads, because the deck includes them. The worst corner is the
+one where the figure is closest to its limit. The corners are tt, ss_cold and ff_hot
+of the specification and ss_3v0_low (ss, 3.0 V, -40 C, res and cap low), a crossing
+kept as a corner.
 
 | row | figure | worst at | limit | status | netlist |
 |---|---|---|---|---|---|
