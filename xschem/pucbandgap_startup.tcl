@@ -27,27 +27,29 @@ for {set i 1} {$i <= $kick_units} {incr i} {
 # self-biased reference, about nVT ln 8 / RW
 mos n MNB 0 900 nb nb vss vss 2 4 {reference diode, weak inversion}
 mos n MNW 400 900 pm nb rw vss 16 4 {eight times MNB, so RW holds nVT ln 8}
-mos p MPM 800 900 pm pm vdd vdd 0.5 4 {reference branch, a quarter of MPU}
+mos p MPM 800 900 pm pm vdd vdd 0.5 4 {reference branch, the same as MPU}
 mos p MPR 1200 900 nb pm vdd vdd 0.5 4 {returns the reference current to MNB}
 
-# RW, 15 res_high_po units in series from rw to vss
+# RW, 30 res_high_po units in series from rw to vss
 set top rw
-for {set i 1} {$i <= 15} {incr i} {
-    set bottom [expr {$i == 15 ? "vss" : "rw$i"}]
-    unit RW$i [expr {($i - 1) * 200}] 1100 $top $bottom
+for {set i 1} {$i <= 30} {incr i} {
+    set bottom [expr {$i == 30 ? "vss" : "rw$i"}]
+    unit RW$i [expr {(($i - 1) % 15) * 200}] [expr {1100 + (($i - 1) / 15) * 100}] $top $bottom
     set top $bottom
 }
-note 0 1180 {about 270 kOhm, sets the pull-up to about 1 to 2.5 uA, PTAT like I1}
+note 0 1280 {about 540 kOhm, sets each reference branch and the pull-up to about 0.2 uA, PTAT like I1}
 
 # pull-up and clamp on s
-mos p MPU 0 1300 s pm vdd vdd 2 4 {pull-up, four reference branches, almost flat over the supply}
+mos p MPU 0 1300 s pm vdd vdd 0.5 4 {pull-up, one reference branch, almost flat over the supply}
 mos n MC 400 1300 s s ns vss 0.42 4 {clamp diode, holds s one VGS above ns whatever the supply}
 
-# injectors, mirrors of MC at 0.9
-# Each injector carries at most 0.9 of the pull-up current, which is the
-# replica's trip current, so the injection alone cannot release the start-up.
-mos n MI1 800 1300 vp s ns vss 0.42 4.4 {injector on vp, opens the mirror}
-mos n MI2 1200 1300 vpc s ns vss 0.42 4.4 {injector on vpc, opens the cascodes when vpc starts at vdd}
+# injectors, mirrors of MC at five
+# Each injector carries five times the pull-up current, about 1 uA, so that the
+# start-up takes as long as with the earlier 1.7 uA pull-up. With seven times the
+# injectors fired twice at ss_cold, 5.5 V and -40 C; with four the start-up took
+# 96 us at ss_cold, 3.0 V and 125 C (startup bench on the schematics).
+mos n MI1 800 1300 vp s ns vss 2.31 4.4 {injector on vp, opens the mirror}
+mos n MI2 1200 1300 vpc s ns vss 2.31 4.4 {injector on vpc, opens the cascodes when vpc starts at vdd}
 mos n MI3 1600 1300 vdd s vnc vss 0.42 4 {follower lifts vnc, whose large MN1C gate the bias stack charges too slowly}
 
 # replica of MN2 on its own pnp array
@@ -55,14 +57,14 @@ mos n MI3 1600 1300 vdd s vnc vss 0.42 4 {follower lifts vnc, whose large MN1C g
 # s falls and the injectors stop. The reference behind the pull-up keeps running,
 # because with it turned off as well, ngspice found no operating point at many
 # points of the dc sweeps.
-mos n MSa 0 1500 s vn ns vss 60 7.5 {replica of MN2, trips on the running vn at every corner}
-mos n MSb 400 1500 s vn ns vss 60 7.5 {second replica unit}
-mos n DMSa 800 1500 vss vss vss vss 30 7.5 {replica row end}
-mos n DMSb 1200 1500 vss vss vss vss 30 7.5 {replica row end}
-for {set i 1} {$i <= 9} {incr i} {
+mos n MSa 0 1500 s vn ns vss 15 7.5 {replica unit, a quarter of MN2, sized to the 0.2 uA pull-up}
+mos n MSb 400 1500 s vn ns vss 15 7.5 {second replica unit}
+mos n DMSa 800 1500 vss vss vss vss 7.5 7.5 {replica row end}
+mos n DMSb 1200 1500 vss vss vss vss 7.5 7.5 {replica row end}
+for {set i 1} {$i <= 3} {incr i} {
     pnp QS$i [expr {($i - 1) * 200}] 1700 ns vss
 }
-note 0 1780 {nine units, so the replica sinks several times the pull-up once the loop runs}
+note 0 1780 {three units, so the replica sinks several times the pull-up once the loop runs}
 
 # power-down switches
 # They hold the loop, its cascode gates and the reference at zero current while
