@@ -4,17 +4,20 @@
 set kick_rows 8
 set kick_nf 3
 set kick [list w 0.42 l 20 nf $kick_nf guard 0 topc 0 botc 0]
-set replica [list w 30 l 7.5 nf 2 topc 1 botc 0]
-set replica_end [list w 30 l 7.5 nf 1 topc 1 botc 0]
+set replica [list w 5 l 7.5 nf 2 topc 1 botc 0]
+set replica_end [list w 5 l 7.5 nf 1 topc 1 botc 0]
+set reference_w 0.5
 set reference_l 4
+set injector_w 2.31
 set injector_l 4.4
 set switch_l 8
 
 # Size the passive devices
 set res_w 0.69
 set res_l 35
-set res_units 15
+set res_units 30
 set res_pitch 1.17
+set pnp_units 2
 set pnp_pitch 6.44
 set pnp_size 6.7
 
@@ -33,14 +36,9 @@ set top_inset 0.655
 
 # Set the spacing (um)
 # NMOS rings sit 50 nm apart (hvntm.2), and PMOS rings keep 1.1 um from
-# NMOS rings (diff/tap.20). A PMOS diffusion that rises past its ring keeps
-# 0.905 um from an NMOS ring's centre line, which leaves 0.76 um to the p-tap,
-# and 0.27 um from the n-tap (diff/tap.3).
+# NMOS rings (diff/tap.20).
 set margin 0.475
 set well_gap 1.1
-set well_reach 0.33
-set tap_clear 0.905
-set tap_space 0.27
 set ring_gap 0.05
 set band_gap 0.7
 set row_gap 0.3
@@ -61,10 +59,24 @@ proc finger {name k} {
     return [list [expr {[strip $name $k] + 0.145}] [expr {[strip $name [expr {$k + 1}]] - 0.145}]]
 }
 
-# Erase layers from a box
-proc clear {layers x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    erase $layers
+# Mesh vss over the rings of a one-column pnp array whose lower left corner is (x0, y0)
+# The offsets are those of pnp_mesh in draw.tcl.
+proc pnp_column_mesh {x0 y0 units pitch size} {
+    set span [expr {($units - 1) * $pitch + $size}]
+    foreach {a b} [list 0.13 1.305 [expr {$pitch - 1.045}] [expr {$size - 0.13}]] {
+        rect metal1 [expr {$x0 + $a}] [expr {$y0 + 0.13}] [expr {$x0 + $b}] [expr {$y0 + $span - 0.13}]
+    }
+    for {set k 0} {$k <= $units} {incr k} {
+        set a [expr {max(0.13, $pitch * $k - 1.045)}]
+        set b [expr {min($span - 0.13, $pitch * $k + 1.305)}]
+        rect metal1 [expr {$x0 + 0.13}] [expr {$y0 + $a}] [expr {$x0 + $size - 0.13}] [expr {$y0 + $b}]
+    }
+    for {set j 0} {$j < $units} {incr j} {
+        set ty [expr {$y0 + $pitch * $j}]
+        foreach cx {0.3 1.04 5.49} {
+            rect viali [expr {$x0 + $cx}] [expr {$ty + 1.6}] [expr {$x0 + $cx + 0.17}] [expr {$ty + 5.1}]
+        }
+    }
 }
 
 # Stack the kick rows on a 0.72 um pitch in one n-well
@@ -86,39 +98,25 @@ set ring_right [expr {[strip KR1 $kick_nf] + 0.145 + $tap_inset}]
 
 # Place the PMOS row above the kick rows
 # MPM and MPR share a two-finger device with vdd in the middle, and MPU sits
-# just left of it. MPU must stay one 2 um finger, because four 0.5 um fingers
-# fall in another model bin and pull up harder. MXP and MXPC share a
-# two-finger device at the core side, one riser pitch short of the ring,
-# which leaves the edge to the vn riser.
+# just left of it. MPU stays a device of its own with one finger, because
+# narrower fingers fall in another model bin. MXP and MXPC share a two-finger
+# device at the core side.
 set p_y [expr {[gate KR$kick_rows top] + $endcap + $poly_gap + $gate_reach}]
 set mx_w [expr {2 * $switch_l + 3 * 0.29}]
-set mx_x [expr {[strip KR1 $kick_nf] + 0.145 - $riser_pitch - $mx_w}]
+set mx_x [expr {[strip KR1 $kick_nf] + 0.145 - $mx_w}]
 set mp_w [expr {2 * $reference_l + 3 * 0.29}]
 set mp_x [expr {$mx_x - $device_gap - $mp_w}]
 set mpu_w [expr {$reference_l + 2 * 0.29}]
 set mpu_x [expr {$mp_x - $device_gap - $mpu_w}]
-place_bare MPU pfet_g5v0d10v5 [list w 2 l $reference_l nf 1 guard 0 topc 0 botc 1] $mpu_x $p_y
-place_bare MP pfet_g5v0d10v5 [list w 0.5 l $reference_l nf 2 guard 0 topc 0 botc 1] $mp_x $p_y
+place_bare MPU pfet_g5v0d10v5 [list w $reference_w l $reference_l nf 1 guard 0 topc 0 botc 1] $mpu_x $p_y
+place_bare MP pfet_g5v0d10v5 [list w $reference_w l $reference_l nf 2 guard 0 topc 0 botc 1] $mp_x $p_y
 place_bare MX pfet_g5v0d10v5 [list w 0.42 l $switch_l nf 2 guard 0 topc 0 botc 1] $mx_x $p_y
 set well_top [expr {[gate MP top] + $top_inset}]
 tap_ring mvnsubdiff $ring_left $margin $ring_right $well_top
 
-# Open the ring's top bar over MPU, whose diffusion reaches through it
-# Erasing a contact also erases its tap and local interconnect, so the bar
-# is cleared 0.2 um wider than the opening and its ends are painted back.
-set open_left [expr {$mpu_x - $tap_space}]
-set open_right [expr {$mpu_x + $mpu_w + $tap_space}]
-set bar_low [expr {$well_top - 0.145}]
-set bar_high [expr {$well_top + 0.145}]
-clear mvnsubdiffcont,mvnsubdiff,locali [expr {$open_left - 0.2}] $bar_low [expr {$open_right + 0.2}] $bar_high
-foreach {x1 x2} [list [expr {$open_left - 0.2}] $open_left $open_right [expr {$open_right + 0.2}]] {
-    rect mvnsubdiff $x1 $bar_low $x2 $bar_high
-    rect locali $x1 [expr {$well_top - 0.085}] $x2 [expr {$well_top + 0.085}]
-}
-
 # Place the replica row with a dummy at each end
 set cursor $margin
-set row_y [expr {max($well_top + $well_gap, [gate MPU top] + $tap_clear)}]
+set row_y [expr {$well_top + $well_gap}]
 set turned 0
 set anchor bottom
 next DMSa nfet_g5v0d10v5 [concat $replica_end viagl 100 viagt 90]    ;# left dummy, vss tie
@@ -127,14 +125,14 @@ next MSb  nfet_g5v0d10v5 [concat $replica glc 0] $ring_gap           ;# replica 
 next DMSb nfet_g5v0d10v5 [concat $replica_end glc 0] $ring_gap       ;# right dummy
 
 # Stack the NMOS column against the right dummy, switches at the bottom
-# MNW's gates are contacted at the bottom, so that the vn wire can cross its
-# top on metal2.
+# MNW's gates are contacted at the bottom, where the nb riser from MNB ends.
 set column_x [expr {[ring DMSb right] + $ring_gap}]
 set small [list w 0.42 nf 1 topc 1 botc 0 glc 0 gbc 0]
 set below {}
 foreach {name l extra} [list \
         MXNS $switch_l {} MXB $switch_l {} MXS $switch_l {} MXN $switch_l {} MXNC $switch_l {} \
-        MI3 $reference_l {} MI2 $injector_l {} MI1 $injector_l {} MC $reference_l {} \
+        MI3 $reference_l {} MI2 $injector_l [list w $injector_w] MI1 $injector_l [list w $injector_w] \
+        MC $reference_l {} \
         MNB $reference_l {w 2} MNW $reference_l {w 8 nf 2 topc 0 botc 1}] {
     set params [dict merge $small [list l $l] $extra]
     if {$below eq {}} {
@@ -149,33 +147,32 @@ foreach {name l extra} [list \
 set right [expr {max($ring_right, [ring MNW right])}]
 set edge [expr {$right + $margin}]
 
-# Place the pnp array over the replica row and the column
+# Stand the pnp units in a column over the left dummy
 set q_x0 $margin
-set q_y0 [expr {max([ring DMSa top], [ring MNW top]) + $band_gap}]
-set pnp_span [expr {2 * $pnp_pitch + $pnp_size}]
+set q_y0 [expr {[ring DMSa top] + $band_gap}]
+set pnp_span [expr {($pnp_units - 1) * $pnp_pitch + $pnp_size}]
 box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 QS nx 3 ny 3 ;# QS1 to QS9
-centre QS [expr {$q_x0 + $pnp_span / 2.0}] [expr {$q_y0 + $pnp_span / 2.0}]
+magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 QS nx 1 ny $pnp_units ;# QS1 and QS2
+centre QS [expr {$q_x0 + $pnp_size / 2.0}] [expr {$q_y0 + $pnp_span / 2.0}]
 
-# Place RW beside it, turned so that the strips run across
+# Place RW against the column, turned so that the strips run across
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 RW w $res_w l $res_l nx $res_units \
-    viagt 100 viagb 100 viagl 90 viagr 90                            ;# RW1 to RW15
+    viagt 100 viagb 100 viagl 90 viagr 90                            ;# RW1 to RW30
 select cell RW
 clockwise 90
 lassign [instance list abutment RW] ax1 ay1 ax2 ay2
-set res_x [expr {$right - ($ax2 - $ax1) / 2.0}]
+set res_right [expr {$column_x - $band_gap - $res_guard}]
+set res_x [expr {$res_right - ($ax2 - $ax1) / 2.0}]
 set res_y [expr {$q_y0 + $res_guard + ($ay2 - $ay1) / 2.0}]
 select clear
 centre RW $res_x $res_y
-set res_left [expr {$right - ($ax2 - $ax1)}]
-set top [expr {max($q_y0 + $pnp_span, $res_y + ($ay2 - $ay1) / 2.0 + $res_guard)}]
+set res_left [expr {$res_right - ($ax2 - $ax1)}]
+set top [expr {max($q_y0 + $pnp_span, $res_y + ($ay2 - $ay1) / 2.0 + $res_guard, [ring MNW top])}]
 puts [format "layout: startup %.2f x %.2f um, %.0f um2" $edge $top [expr {$edge * $top}]]
 
-# Cover the PMOS rows with one n-well, raised over MPU
+# Cover the PMOS rows with one n-well
 rect nwell 0 0 $edge [expr {$well_top + $margin}]
-rect nwell [expr {$mpu_x - $well_reach}] $well_top [expr {$mpu_x + $mpu_w + $well_reach}] \
-    [expr {[gate MPU top] + $well_reach}]
 
 # Fill the kick gate columns between rows
 for {set row 1} {$row < $kick_rows} {incr row} {
@@ -200,11 +197,10 @@ rect metal1 [expr {[strip KR1 0] + 0.165}] [expr {[bar KR1] - 0.115}] \
     [expr {[strip KR1 $kick_nf] - 0.165}] [expr {[bar KR1] + 0.115}]
 
 # Tie the PMOS row sources to the ring on vdd
-foreach {name k} {MP 1 MX 1} {
+foreach {name k} {MPU 1 MP 1 MX 1} {
     set x [strip $name $k]
     rect locali [expr {$x - 0.085}] [gate $name bottom] [expr {$x + 0.085}] $well_top
 }
-rect locali [expr {[strip MPU 1] - 0.085}] [expr {$well_top - 0.085}] $open_right [expr {$well_top + 0.085}]
 
 # Join each gate bar of the PMOS row, and close the MPM diode on pm
 rect metal1 [expr {[strip MPU 0] + 0.165}] [expr {[bar MPU] - 0.115}] \
@@ -225,7 +221,7 @@ tie DMSb none
 rect locali [strip DMSb 1] [gate DMSb bottom] [ring DMSb right] [gate DMSb top]
 
 # Tie the column sources on vss to their rings
-foreach {name side} {MXNS right MXB right MXS right MXN left MXNC left MNB left} {
+foreach {name side} {MXNS right MXB right MXS right MXN right MXNC left MNB left} {
     if {$side eq "left"} {
         rect locali [ring $name left] [gate $name bottom] [strip $name 0] [gate $name top]
     } else {
@@ -235,31 +231,25 @@ foreach {name side} {MXNS right MXB right MXS right MXN left MXNC left MNB left}
 
 # Join the pnp array to DMSa's top ring and the resistor ring on vss
 rect metal1 [expr {$q_x0 + 1.0}] [expr {[ring DMSa top] - 0.1}] [expr {$q_x0 + 3.0}] [expr {$q_y0 + 0.6}]
-rect metal1 [expr {$q_x0 + $pnp_span - 0.5}] [expr {$q_y0 + 5.0}] \
+rect metal1 [expr {$q_x0 + $pnp_size - 0.5}] [expr {$q_y0 + 5.0}] \
     [expr {$res_left + 0.1}] [expr {$q_y0 + 7.0}]
 
 # Mesh vss over the pnp rings
-pnp_mesh $q_x0 $q_y0 $pnp_pitch $pnp_size
+pnp_column_mesh $q_x0 $q_y0 $pnp_units $pnp_pitch $pnp_size
 
-# Join the nine emitters on ns with a metal2 grid
-set qx {}
+# Join the emitters on ns with a metal2 spine
+set ns_x [expr {$q_x0 + $pnp_size / 2.0}]
 set qy {}
-for {set i 0} {$i < 3} {incr i} {
-    lappend qx [expr {$q_x0 + $pnp_pitch * $i + $pnp_size / 2.0}]
+for {set i 0} {$i < $pnp_units} {incr i} {
     lappend qy [expr {$q_y0 + $pnp_pitch * $i + $pnp_size / 2.0}]
+    via via1 $ns_x [lindex $qy end] 0.5 0.5
 }
-foreach y $qy {
-    foreach x $qx {
-        via via1 $x $y 0.5 0.5
-    }
-    wire metal2 [expr {[lindex $qx 0] - 0.3}] $y [expr {[lindex $qx 2] + 0.3}] $y 0.5
-}
-set ns_x [lindex $qx 1]
-wire metal2 $ns_x [expr {[lindex $qy 0] - 1.2}] $ns_x [lindex $qy 2] 0.5
+wire metal2 $ns_x [expr {[lindex $qy 0] - 1.2}] $ns_x [expr {[lindex $qy end] + 0.25}] 0.5
 
-# Connect the replica gates on vn and run vn to the right edge
+# Connect the replica gates on vn
 set vn_y [bar MSa]
-wire metal2 [expr {[strip MSa 0] + 0.3}] $vn_y $edge $vn_y
+set vn_x [expr {([gate DMSb left] + [gate DMSb right]) / 2.0}]
+wire metal2 [expr {[strip MSa 0] + 0.3}] $vn_y [expr {$vn_x + 0.15}] $vn_y
 foreach name {MSa MSb} {
     for {set k 0} {$k < 2} {incr k} {
         set gx [expr {([strip $name $k] + [strip $name [expr {$k + 1}]]) / 2.0}]
@@ -268,8 +258,10 @@ foreach name {MSa MSb} {
 }
 
 # Run the replica sources and the column's sources on ns
-set ns_y [expr {([ring MI2 top] + [ring MI1 bottom]) / 2.0}]
-wire metal2 [expr {[strip MSa 0] - 0.3}] $ns_y [expr {$column_x + 0.2}] $ns_y
+# The wire passes above the s wire, where the s and nb risers from the PMOS
+# row have ended.
+set ns_y [expr {([ring MXS top] + [ring MXN bottom]) / 2.0}]
+wire metal2 [expr {$ns_x - 0.25}] $ns_y [expr {$column_x + 0.2}] $ns_y
 foreach name {MSa MSb} {
     foreach k {0 2} {
         via via1 [strip $name $k] $ns_y 0 0.6
@@ -282,7 +274,7 @@ foreach name {MXNS MI2 MI1 MC} {
 wire metal1 $column_x [expr {[channel_mid MXNS] - 0.115}] $column_x [expr {[channel_mid MC] + 0.115}] 0.23
 via via1 $column_x $ns_y
 
-# Lift ns from the replica to the pnp array on metal3
+# Lift ns over the left dummy to the pnp array on metal3
 set riser_top [expr {[lindex $qy 0] - 1.0}]
 wire metal3 $ns_x $ns_y $ns_x $riser_top 0.5
 via via2 $ns_x $ns_y
@@ -360,14 +352,11 @@ wire metal2 [strip MI3 1] $vdd_y [expr {[strip MXNC 1] + 0.15}] $vdd_y 0.3
 wire metal2 [strip MXNC 1] $vnc_y [strip MXNC 1] [expr {$vdd_y + 0.15}] 0.3
 wire metal2 [strip MXNC 1] $vnc_y $edge $vnc_y 0.3
 
-# Join vn: the MXN drain, lifted to the replica gates at the right edge
+# Join vn: the replica gates, down over DMSb to the MXN drain
 set vn_low [channel_mid MXN]
-set vn_x [expr {$edge - 0.5}]
-via via1 [strip MXN 1] $vn_low
-wire metal2 [strip MXN 1] $vn_low $edge $vn_low 0.3
-via via2 $vn_x $vn_low
-wire metal3 $vn_x $vn_low $vn_x $vn_y 0.4
-via via2 $vn_x $vn_y
+wire metal2 $vn_x $vn_low $vn_x $vn_y 0.3
+wire metal2 [expr {$vn_x - 0.15}] $vn_low [strip MXN 0] $vn_low 0.3
+via via1 [strip MXN 0] $vn_low
 
 # Join vp and vpc: the injector drains and the PMOS switches
 set mx_y [expr {[gate MX bottom] + 0.21}]
@@ -392,7 +381,7 @@ set pm_y [expr {[gate MNW bottom] + 0.8}]
 set rw_y [expr {[gate MNW bottom] + 2.4}]
 via via1 [strip MNW 1] $pm_y 0 0.6
 wire metal2 [strip MP 0] $pm_y [strip MNW 1] $pm_y 0.3
-wire metal2 [expr {[strip MNW 0] - 0.2}] $rw_y [expr {[strip MNW 2] + 0.2}] $rw_y 0.3
+wire metal2 [expr {$res_x + $contact_lo}] $rw_y [expr {[strip MNW 2] + 0.2}] $rw_y 0.3
 foreach k {0 2} {
     via via1 [strip MNW $k] $rw_y 0 0.6
 }
@@ -417,16 +406,16 @@ for {set j 0} {$j < $res_units - 1} {incr j} {
 set head_x [expr {$res_x + ($contact_lo + $contact_hi) / 2.0}]
 set head_y [lindex $strip_y 0]
 
-# Tie the top strip's left end to the ring on vss
-set res_end [expr {$res_x - ($ax2 - $ax1) / 2.0 - 0.1}]
-rect metal1 $res_end [expr {[lindex $strip_y end] - $contact_half}] \
-    [expr {$res_x - $contact_lo}] [expr {[lindex $strip_y end] + $contact_half}]
+# Tie the top strip's right end to the ring on vss
+set res_end [expr {$res_x + ($ax2 - $ax1) / 2.0 + 0.1}]
+rect metal1 [expr {$res_x + $contact_lo}] [expr {[lindex $strip_y end] - $contact_half}] \
+    $res_end [expr {[lindex $strip_y end] + $contact_half}]
 
-# Lift rw to the resistor
+# Lift rw from the resistor to the MNW sources
 set turn_y [expr {$head_y - 0.9}]
 via via1 $head_x $head_y 0.8 0.3
 wire metal2 $head_x $turn_y $head_x $head_y 0.4
-wire metal3 $head_x $rw_y $head_x $turn_y 0.4
+wire metal3 $head_x $turn_y $head_x $rw_y 0.4
 via via2 $head_x $rw_y
 via via2 $head_x $turn_y
 
@@ -441,7 +430,7 @@ set port_x [expr {$edge - 0.3}]
 label_ports [list \
     vdd metal1 [expr {$vdd_x - 0.5}] $well_top \
     vss metal1 [ring DMSa left] [channel_mid DMSa] \
-    vn  metal2 $port_x $vn_y \
+    vn  metal2 [expr {[strip MSa 0] + 0.5}] $vn_y \
     vp  metal2 $port_x $vp_y \
     vpc metal2 $port_x $vpc_y \
     vnc metal2 $port_x $vnc_y \

@@ -44,10 +44,9 @@ mos p MPU 0 1300 s pm vdd vdd 0.5 4 {pull-up, one reference branch, almost flat 
 mos n MC 400 1300 s s ns vss 0.42 4 {clamp diode, holds s one VGS above ns whatever the supply}
 
 # injectors, mirrors of MC at five
-# Each injector carries five times the pull-up current, about 1 uA, so that the
-# start-up takes as long as with the earlier 1.7 uA pull-up. With seven times the
-# injectors fired twice at ss_cold, 5.5 V and -40 C; with four the start-up took
-# 96 us at ss_cold, 3.0 V and 125 C (startup bench on the schematics).
+# Each injector carries five times the pull-up current, about 1 uA. At 3.6 times
+# the start-up took 96 us at ss_cold, 3.0 V and 125 C, and at 6 times the PTAT
+# outputs peaked at 1.8 times final at ss_cold, 5.5 V and -40 C.
 mos n MI1 800 1300 vp s ns vss 2.31 4.4 {injector on vp, opens the mirror}
 mos n MI2 1200 1300 vpc s ns vss 2.31 4.4 {injector on vpc, opens the cascodes when vpc starts at vdd}
 mos n MI3 1600 1300 vdd s vnc vss 0.42 4 {follower lifts vnc, whose large MN1C gate the bias stack charges too slowly}
@@ -57,14 +56,14 @@ mos n MI3 1600 1300 vdd s vnc vss 0.42 4 {follower lifts vnc, whose large MN1C g
 # s falls and the injectors stop. The reference behind the pull-up keeps running,
 # because with it turned off as well, ngspice found no operating point at many
 # points of the dc sweeps.
-mos n MSa 0 1500 s vn ns vss 15 7.5 {replica unit, a quarter of MN2, sized to the 0.2 uA pull-up}
-mos n MSb 400 1500 s vn ns vss 15 7.5 {second replica unit}
-mos n DMSa 800 1500 vss vss vss vss 7.5 7.5 {replica row end}
-mos n DMSb 1200 1500 vss vss vss vss 7.5 7.5 {replica row end}
-for {set i 1} {$i <= 3} {incr i} {
+mos n MSa 0 1500 s vn ns vss 10 7.5 {replica unit, a sixth of MN2, sized to the 0.2 uA pull-up}
+mos n MSb 400 1500 s vn ns vss 10 7.5 {second replica unit}
+mos n DMSa 800 1500 vss vss vss vss 5 7.5 {replica row end}
+mos n DMSb 1200 1500 vss vss vss vss 5 7.5 {replica row end}
+for {set i 1} {$i <= 2} {incr i} {
     pnp QS$i [expr {($i - 1) * 200}] 1700 ns vss
 }
-note 0 1780 {three units, so the replica sinks several times the pull-up once the loop runs}
+note 0 1780 {two units, enough to hold s near ns once the loop runs}
 
 # power-down switches
 # They hold the loop, its cascode gates and the reference at zero current while
