@@ -258,9 +258,9 @@ foreach name {MSa MSb} {
 }
 
 # Run the replica sources and the column's sources on ns
-# The wire passes above the s wire, where the s and nb risers from the PMOS
-# row have ended.
-set ns_y [expr {([ring MXS top] + [ring MXN bottom]) / 2.0}]
+# The wire passes between the s wire and the end of the nb riser, since the
+# replica's sources stop under the vn gate bar. The s riser crosses it on metal3.
+set ns_y [expr {([ring MXB top] + [ring MXS bottom]) / 2.0}]
 wire metal2 [expr {$ns_x - 0.25}] $ns_y [expr {$column_x + 0.2}] $ns_y
 foreach name {MSa MSb} {
     foreach k {0 2} {
@@ -289,7 +289,9 @@ via via1 [strip MSb 1] $s_y 0 0.6
 via via1 [strip MXS 0] $s_y
 wire metal2 [expr {[strip MSa 1] - 0.2}] $s_y [expr {$s_x + 0.15}] $s_y 0.3
 via via1 [strip MPU 0] $mp_y
-wire metal2 [strip MPU 0] [expr {$mp_y - 0.15}] [strip MPU 0] [expr {$s_y + 0.15}] 0.3
+via via2 [strip MPU 0] $mp_y
+wire metal3 [strip MPU 0] $mp_y [strip MPU 0] $s_y 0.4
+via via2 [strip MPU 0] $s_y
 wire metal2 $s_x [expr {$s_y - 0.15}] $s_x [bar MI3] 0.3
 via via1 $s_x [bar MI3]
 wire metal1 $s_x [expr {[bar MI3] - 0.115}] $s_x [expr {[bar MC] + 0.115}] 0.23
@@ -412,7 +414,8 @@ rect metal1 [expr {$res_x + $contact_lo}] [expr {[lindex $strip_y end] - $contac
     $res_end [expr {[lindex $strip_y end] + $contact_half}]
 
 # Lift rw from the resistor to the MNW sources
-set turn_y [expr {$head_y - 0.9}]
+# Turn above the head, since the vn wire to MXN runs just below the resistor.
+set turn_y [expr {$head_y + 0.9}]
 via via1 $head_x $head_y 0.8 0.3
 wire metal2 $head_x $turn_y $head_x $head_y 0.4
 wire metal3 $head_x $turn_y $head_x $rw_y 0.4

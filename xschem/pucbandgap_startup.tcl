@@ -45,7 +45,7 @@ mos n MC 400 1300 s s ns vss 0.42 4 {clamp diode, holds s one VGS above ns whate
 
 # injectors, mirrors of MC at five
 # Each injector carries five times the pull-up current, about 1 uA. At 3.6 times
-# the start-up took 96 us at ss_cold, 3.0 V and 125 C, and at 6 times the PTAT
+# the start-up took 96 us at ss_cold, 3.0 V and 125 C, and at 5.5 times the PTAT
 # outputs peaked at 1.8 times final at ss_cold, 5.5 V and -40 C.
 mos n MI1 800 1300 vp s ns vss 2.31 4.4 {injector on vp, opens the mirror}
 mos n MI2 1200 1300 vpc s ns vss 2.31 4.4 {injector on vpc, opens the cascodes when vpc starts at vdd}
