@@ -402,8 +402,9 @@ proc modelfit::control {saves} {
     list "" "* With the project's reltol of 1e-4, a bare-core sweep that starts each point from the last" \
         "* one left VBE up to 70 uV off (1 mV at VREF), so the block runs tighten it. With the" \
         "* start-up's 0.2 uA pull-up some dc temp points needed more than ngspice's 50 Newton" \
-        "* iterations a sweep point, and the fall-back read the loop as off, so itl2 is raised." \
-        ".option savecurrents=0 reltol=1e-6 itl2=500" ".save [join $saves]" "" ".control" \
+        "* iterations a sweep point (one mismatch sample more than 500), and the fall-back read" \
+        "* the loop as off, so itl2 is raised." \
+        ".option savecurrents=0 reltol=1e-6 itl2=2000" ".save [join $saves]" "" ".control" \
         "set num_threads=1" "set wr_singlescale" "set appendwrite"
 }
 
