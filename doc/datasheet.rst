@@ -77,7 +77,7 @@ load on vref                   a MOS gate and up to 0.5 pF of wiring (benches)
 Electrical characteristics
 --------------------------
 
-The figures come from ``bash .ci/run`` on a clean clone of commit c8bf5f1 on
+The figures come from ``bash .ci/run`` on a clean clone of commit 5caaee9 on
 2026-12-25, which runs ``signoff run`` on each configuration in signoff/. Every row was
 simulated with all five blocks extracted from their layouts (capacitance only) and the
 top level's estimated wire loads, except the model rows, which compare the Verilog-A
@@ -106,23 +106,23 @@ row says.
      - extracted
    * - VREF after best trim
      - best code, 27 C
-     - 1.2163
-     - 1.2163
+     - 1.2162
+     - 1.2162
      - 1.2195
      - none
      - extracted
    * - tempco after best trim
      - box, -40 to 125 C
      - 20.37
-     - 21.07
+     - 20.99
      - 21.81
      - 60 ppm/C
      - extracted
    * - tempco, 30 mismatch samples
      - tt, each sample's best code
-     - 18.67
+     - 18.56
      -
-     - 24.60
+     - 24.51
      - 100 ppm/C
      - extracted
    * - sigma of untrimmed VREF
@@ -141,22 +141,22 @@ row says.
      - extracted
    * - PSR
      - 1 kHz, 3.3 V, code 16
-     - 56.6
-     - 57.2
-     - 57.2
+     - 57.3
+     - 57.9
+     - 57.9
      - 40 dB
      - extracted
    * - supply current
      - 5 V, 27 C, without the PTAT outputs
      -
-     - 5.74
+     - 3.87
      -
      - 10 uA
      - extracted
    * - supply current, en low
      - 5.5 V, outputs loaded, 27 C (typ) and 125 C (max)
      -
-     - 0.22 nA
+     - 0.21 nA
      - 0.81 nA
      - 1 nA at 27 C, 100 nA at 125 C
      - extracted
@@ -169,65 +169,65 @@ row says.
      - extracted
    * - start-up time
      - 10 us ramp, to 1 % of final, -40 and 125 C
-     - 38.1
+     - 38.0
      -
-     - 80.4
+     - 78.8
      - 100 us
      - extracted
    * - start-up from en
      - en rises with the supply up, 3.0 and 5.5 V, -40 and 125 C
-     - 23.5
+     - 30.8
      -
-     - 75.8
+     - 78.4
      - 100 us
      - extracted
    * - start-up from vp and vpc at vdd
      - -40 and 125 C
-     - 31.2
+     - 30.5
      -
-     - 69.4
+     - 68.6
      - 100 us
      - extracted
    * - VREF excursion on a supply edge
      - 3.0 to 5.5 V and back, 1 us edges
-     - 18.7
+     - 18.3
      -
-     - 28.7
+     - 27.6
      - 30 mV
      - extracted
    * - settling after a supply edge
      - to 1 % of final
-     - 17.5
+     - 15.7
      -
-     - 28.6
+     - 25.9
      - 100 us
      - extracted
    * - VREF peak at start-up
      - 10 us ramp to 3.0 and 5.5 V, -40 and 125 C, and after en rises
      - 1.2050
      -
-     - 1.2471
+     - 1.2381
      - 1.30 V
      - extracted
    * - PTAT output peak at start-up
      - over the final current, same runs
      - 1.00
      -
-     - 1.64
+     - 1.58
      - 2
      - extracted
    * - VREF peak through a supply dip
      - dips to 0.8 and 2.0 V, 2 and 20 us, 1 us edges, from 3.0 and 5.5 V
      - 1.2050
      -
-     - 1.2111
+     - 1.2172
      - 1.30 V
      - extracted
    * - recovery after a supply dip
      - from the supply's return to 1 % of final
-     - 12.2
+     - 8.0
      -
-     - 69.6
+     - 64.4
      - 100 us
      - extracted
    * - MP2 and MP3 source-drain voltage
@@ -260,9 +260,9 @@ row says.
      - extracted
    * - model agreement
      - best code, -40 to 125 C
-     - 0.150
-     - 0.168
-     - 0.188
+     - 0.153
+     - 0.171
+     - 0.191
      - 2 mV
      - model against extracted circuit
    * - Q1 to Q2 density ratio
@@ -283,7 +283,7 @@ block               area       row on the extracted block
 ==================  =========  ====================================================
 pucbandgap_core     19576 um2  VREF at code 16, 1.2055 to 1.2119 V
 pucbandgap_bias     1721 um2   line regulation at 27 C, 0.181 to 0.300 mV/V
-pucbandgap_startup  3984 um2   start-up at -40 and 125 C, 39.2 to 78.0 us
+pucbandgap_startup  3384 um2   start-up at -40 and 125 C, 36.1 to 76.0 us
 pucbandgap_trim     194 um2    VREF at codes 0 and 31, 1.1579 to 1.2503 V
 pucbandgap_enable   84 um2     VREF at code 16 after en rises, 1.2059 to 1.2120 V
 ==================  =========  ====================================================
@@ -302,9 +302,9 @@ You can trim in one of two ways:
    smallest box tempco. This is what the benches do. It gives 20.4 to 21.8 ppm/C at
    the corners, with code 18 at tt and ss_cold and code 19 at ff_hot and ss_3v0_low.
 #. Single trim at 27 C. Measure VREF at 27 C and set the code whose VREF is nearest
-   1.2161 V, the model's VREF at the best code at tt (the circuit reads 1.2163 V
+   1.2161 V, the model's VREF at the best code at tt (the circuit reads 1.2162 V
    there). Over 1000 model draws at tt this keeps every part under 60 ppm/C (worst
-   59.0, median 26.2 ppm/C, ``make records`` on commit c8bf5f1) and VREF within a
+   59.0, median 26.2 ppm/C, ``make records`` on commit 323a57b) and VREF within a
    sigma of 0.66 mV, but 28 % of the parts exceed 30 ppm/C (doc/records.rst). The
    worst part is within 1 ppm/C of the limit, so use the best trim where you can.
 
@@ -313,38 +313,38 @@ VREF after best trim spreads with the pair offset, which the trim can't remove. 
 tempco --corner tt --samples 200`` on commit ee1642a, outside CI) it lay within 1.1927
 to 1.2449 V with a sigma of 9.24 mV, at best codes 12 to 25, and the tempco after trim
 within 18.6 to 24.8 ppm/C. The model's 1000 draws gave a sigma of only 4.78 mV on that
-commit (5.84 mV on commit c8bf5f1), and the records page explains the gap.
+commit (5.83 mV on commit 323a57b), and the records page explains the gap.
 
 Supply edges and start-up
 -------------------------
 
-A 2.5 V supply edge of 1 us in either direction moves VREF by at most 28.7 mV (at ss,
+A 2.5 V supply edge of 1 us in either direction moves VREF by at most 27.6 mV (at ss,
 3.0 V, low resistors and capacitors, 125 C), and VREF is back within 1 % in at most
-29 us. The 7.2 pF MIM filter across R2 and a 9 pF gate capacitor from vp to vdd hold
+26 us. The 7.2 pF MIM filter across R2 and a 9 pF gate capacitor from vp to vdd hold
 the loop through the edge.
 
 The start-up circuit pulls current out of vp and vpc until a replica of MN2 senses the
-loop running, then stops injecting. Each injector carries at most 0.9 of a pull-up
+loop running, then stops injecting. Each injector carries five times a 0.2 uA pull-up
 current that a small self-biased reference sets, so the injection hardly changes with
 the supply, and the injectors fire exactly once on every start. After a 10 us supply
-ramp from 0 V, VREF settles within 1 % in at most 80.4 us (ss_cold, -40 C). On
-the way VREF stays at or below 1.247 V and the PTAT outputs at or below 1.64 times
-their final current. The injectors turn off only once the loop carries about its final
-current (88 to 136 % of I1), so do not take VREF as valid until the start-up time has
-passed. The start-up's reference and pull-up keep running with the loop, which costs
-2.78 uA at tt and 5 V (see Supply current by block).
+ramp from 0 V, VREF settles within 1 % in at most 78.8 us (ss_cold, 125 C). On the way
+VREF stays at or below 1.238 V and the PTAT outputs at or below 1.57 times their final
+current. The injectors turn off only once the loop carries most of its final current
+(67 to 135 % of I1), so do not take VREF as valid until the start-up time has passed.
+The start-up's reference, pull-up and kick chain keep running with the loop, which
+costs 0.92 uA at tt and 5 V (see Supply current by block).
 
 .. figure:: startup.png
 
    Start-up at tt at -40 C with 3.0 and 5.5 V, and the run with the highest VREF
-   (all blocks extracted, ``bash .ci/run`` on commit c8bf5f1).
+   (all blocks extracted, ``bash .ci/run`` on commit 5caaee9).
 
 Brown-out
 ---------
 
 A supply dip re-fires the start-up. After dips to 0.8 V and to 2.0 V, 2 us and 20 us
-long with 1 us edges, from 3.0 V and from 5.5 V, VREF stays at or below 1.211 V and is
-back within 1 % of its final value within 69.6 us of the supply's return (ss_cold,
+long with 1 us edges, from 3.0 V and from 5.5 V, VREF stays at or below 1.217 V and is
+back within 1 % of its final value within 64.4 us of the supply's return (ss_cold,
 3.0 V, 125 C). During a dip to 0.8 V the loop stops, and VREF falls with the supply.
 
 .. figure:: brownout.png
@@ -366,13 +366,13 @@ gates cannot push those nodes below ground. Every switch is long, and at ff, 5.5
 ======================================  ============================  ==========  ===============
 figure                                  conditions                    value       limit
 ======================================  ============================  ==========  ===============
-supply current, en low                  tt, 5.5 V, 27 C               0.22 nA     1 nA
+supply current, en low                  tt, 5.5 V, 27 C               0.21 nA     1 nA
 supply current, en low                  5.5 V, 125 C, every corner    0.81 nA     100 nA
 VREF after a ramp with en low           every corner and end          0.078 V     0.1 V
 supply current after that ramp          above the level after en      0.25 nA     1 nA
                                         falls
-lowest node B while en falls            every corner and end          -0.104 V    at least -0.3 V
-lowest node A while en falls            every corner and end          -0.135 V    at least -0.3 V
+lowest node B while en falls            every corner and end          -0.105 V    at least -0.3 V
+lowest node A while en falls            every corner and end          -0.169 V    at least -0.3 V
 ======================================  ============================  ==========  ===============
 
 When en rises with the supply up, the loop starts as it does from a supply ramp, and
@@ -381,39 +381,39 @@ the injectors fire once:
 ======================================  ============================  ==========  ===============
 figure                                  conditions                    value       limit
 ======================================  ============================  ==========  ===============
-VREF within 1 % after en rises          every corner and end          75.8 us     100 us
-VREF peak after en rises                                              1.247 V     1.30 V
-PTAT output peak after en rises         over the final current        1.64        2
-VREF within 1 % after a toggle          en low for 2 us and 20 us     75.4 us     100 us
-VREF peak after a toggle                                              1.247 V     1.30 V
+VREF within 1 % after en rises          every corner and end          78.4 us     100 us
+VREF peak after en rises                                              1.238 V     1.30 V
+PTAT output peak after en rises         over the final current        1.58        2
+VREF within 1 % after a toggle          en low for 2 us and 20 us     78.0 us     100 us
+VREF peak after a toggle                                              1.238 V     1.30 V
 ======================================  ============================  ==========  ===============
 
 The figures come from the enable and off benches in ``bash .ci/run`` on commit
-c8bf5f1, with every block extracted, at tt, ss_cold, ff_hot and ss_3v0_low, at 3.0 and
+5caaee9, with every block extracted, at tt, ss_cold, ff_hot and ss_3v0_low, at 3.0 and
 5.5 V and at -40 and 125 C.
 
 .. figure:: enable.png
 
    The enable run with the slowest start from en: a ramp with en low, en high at
    150 us, low for 2 us at 350 us and for 20 us at 550 us, and low again at 770 us (all
-   blocks extracted, ``bash .ci/run`` on commit c8bf5f1).
+   blocks extracted, ``bash .ci/run`` on commit 5caaee9).
 
 Supply current by block
 -----------------------
 
 The supply current splits by block as below. Each block was fed through a sense source
 of its own (``make supply-table``, the supply_blocks deck on the schematics, run on
-commit c8bf5f1). The PTAT outputs are left out of the core's share.
+commit a6076d7). The PTAT outputs are left out of the core's share.
 
 =========================  ==================  =====================
 block                      tt, 5 V, 27 C       ff, 5.5 V, 125 C
 =========================  ==================  =====================
 loop and output (core)     2.11 uA             3.09 uA
 bias stack                 0.84 uA             1.21 uA
-start-up                   2.78 uA             4.26 uA
+start-up                   0.92 uA             1.38 uA
 enable buffer              0.01 nA             0.12 nA
 trim inverters             0.03 nA             0.16 nA
-total                      5.73 uA             8.56 uA
+total                      3.87 uA             5.68 uA
 =========================  ==================  =====================
 
 Load on vref
@@ -464,8 +464,8 @@ Plots
 Each plot names in its caption the command that made it. ``make plots`` draws them
 from the last ``signoff run signoff/pucbandgap.toml``, the draws of ``make records``
 and the five layouts that ``make layout`` writes. The plots below come from the run on
-commit c8bf5f1 (``bash .ci/run`` on a clean clone) and from ``make records`` on the
-same commit.
+commit 5caaee9 (``bash .ci/run`` on a clean clone) and from ``make records`` on commit
+323a57b, which changes only the model fit's Newton limit.
 
 .. figure:: vref_temperature.png
 

@@ -572,13 +572,12 @@ that the failed points gave (I1 at 0.30 uA, vpc at 1.68 V) returned to the runni
 state within 50 us, so the circuit itself has no second state. It is the dc analysis
 that fails. With MSb's drain back on s the reference keeps running, every dc point
 converges at the first try, and the trim search takes about 50 s at each corner
-again. The start-up then draws 2.78 uA at tt and 5 V (1.7 uA of it in the pull-up,
-which the replica sinks), and the IP 5.74 uA, against the 4.5 uA of the own row
-idle_current, which stays open in signoff/pending. The kick chain stays on pd with
-24 units. A pull-up of half the width (MPU at 1/4 um, the startup and enable decks and
-the supply_blocks deck on a scratch copy of the schematic netlists, by hand) cut the
-start-up to 2.08 uA and the IP to 5.03 uA, still over 4.5 uA, and slowed the start-up
-at ss_cold and -40 C to 109.0 us, against the 100 us row, so it was not taken.
+again. That start-up drew 2.78 uA at tt and 5 V (1.7 uA of it in the pull-up, which
+the replica sinks), and the IP 5.74 uA, against the 4.5 uA of the own row
+idle_current. A pull-up of half the width (MPU at 1/4 um, the startup and enable decks
+and the supply_blocks deck on a scratch copy of the schematic netlists, by hand) cut
+the start-up to 2.08 uA and the IP to 5.03 uA, still over 4.5 uA, and slowed the
+start-up at ss_cold and -40 C to 109.0 us, against the 100 us row.
 
 The drawn start-up first gave VREF a peak of 1.301 V and the PTAT outputs 2.01 times
 their final current at ff, 5.5 V and -40 C, where the schematic gave 1.225 V and 1.55.
@@ -587,12 +586,85 @@ MPR. LVS merged them into the schematic's 2 um, but in the kit's binned models f
 narrow fingers carry more current than one wide device, so the pull-up was stronger,
 the replica tripped later (release at 170 % of I1) and the injection lasted longer. A
 schematic with four 0.5 um devices gave the same figures, and three gave 1.23 V but
-91.7 us of start-up at ss_cold and 125 C. MPU is drawn as one 2 um device again.
+91.7 us of start-up at ss_cold and 125 C. MPU is drawn as a device of its own with one
+finger.
 
-With the reference running, the injectors release when I1 has reached 88 to 136 % of
-its final value (startup bench, all five blocks extracted, the four corners at 3.0 and
-5.5 V and at -40 and 125 C, ``bash .ci/run`` on commit c8bf5f1), against the 87 to
-156 % before this work. The release point stays open in signoff/pending.
+Start-up current cut to a fifth
+-------------------------------
+
+The start-up that ships keeps its reference running but at a fifth of the current.
+RW has 30 units (about 540 kOhm), so each reference branch carries about 0.22 uA, and
+the pull-up MPU is one branch (0.5/4 um) instead of four. The injectors are five times
+MC (2.31/4.4 um), so that each still pulls about 1 uA out of vp and vpc, and the
+replica is two 10/7.5 um units over two pnp units, sized to trip on the 0.2 uA
+pull-up. The start-up block draws 0.92 uA at tt, 5 V and 27 C, and the IP 3.87 uA
+(supply_blocks deck on the schematics). The kick chain (0.17 uA) and the two reference
+branches keep running, so the start-up stays over the 0.3 uA that the plan asked for,
+which stays open in signoff/pending.
+
+The cut came after five attempts that were dropped. Each ran on scratch copies of the
+schematic netlists, by hand. The startup deck covered every corner at 3.0 and 5.5 V
+and at -40 and 125 C, the supply_blocks deck tt at 5 V, line regulation tt and
+ss_cold, and the model fit's core deck tt at codes 0 and 31:
+
+=========================================  =============================================
+start-up                                   result
+=========================================  =============================================
+kick chain as the only pull-up (no         start-up 52 to 132 us, VREF peak 1.437 V, PTAT
+reference), injectors ten times MC,        peak 4.24 times final, release at 23 to 401 %
+replica 60/7.5 um on one pnp unit          of I1
+long-channel reference (MNB 0.42/20 um,    the chain's 0.17 uA into nb set it in a state
+MNW 3.36/20 um) to run it at tens of nA    of 16.1 uA for the block at tt, 5 V
+MSb's drain on nb again, 30 RW units       line regulation read 115.8 to 137.2 mV/V at tt
+                                           and ss_cold, from failed dc points
+Widlar source (MPR left out), MSb's drain  block 0.22 uA at tt, 5 V, start-up 112.6 us at
+on nb                                      ss_cold and 125 C, model fit read the loop off
+                                           at codes 0 and 31
+MPU cut by a PMOS switch from an inverter  the model fit's lowest I1 of a sweep read
+on a second replica drain                  0.09 to 0.38 uA in four sizings
+=========================================  =============================================
+
+With the chain as the only pull-up, both the injection and the replica's trip current
+follow the chain's current, which grows with the supply. The injectors' gate stood
+1.38 V above ns at ss, 5.5 V and -40 C and 0.93 V above it at ss, 3.0 V and 125 C, so
+the start-up overshot at one end and was slow at the other. A source that hardly
+depends on the supply needs a regenerative reference, and the two attempts that
+stopped the start-up's source with the loop (MSb on nb, with and without MPR) failed
+in the dc decks.
+
+The dc analysis sets a second limit. With a pull-up below about 1.5 uA (MPU at 1/4 um
+with 15 RW units, or 2/4 um with 20 or 30 units, injectors at 0.9), the model fit's
+core deck, which solves each temperature from scratch, needed gmin or source stepping
+at many points, and with MPU at 1/4 um its transient fall-back read the loop off at
+code 0. The bounded start-up with its 1.7 uA pull-up converged at every point of the
+same deck, with or without starting guesses for the start-up's nodes. The first cut of
+the shipped start-up (replica of two 15/7.5 um units over three pnp units) read I1 at
+0.155 uA at code 31 and -15 C at tt. With the replica of two 10/7.5 um units over two
+pnp units every dc deck (function, tempco with its 30 mismatch samples, line
+regulation, PSR, loop, noise, model fit and model) gave its figure at every corner on
+the schematics. With the first cut's replica, injectors at 5.5 times MC lifted the
+PTAT outputs to 1.8 times final at ss_cold, 5.5 V and -40 C, and injectors at 3.6
+times slowed the start-up to 96 us at ss_cold, 3.0 V and 125 C.
+
+The first whole run of the drawn start-up (``bash .ci/run`` on commit a6076d7) met
+every row, but the model fault lost its figure. Under the fault the model fit read the
+loop as off at code 31 and -5 C at tt (I1 5 nA), so pnp_ratio gave no value and the
+fault did not count as caught. A single operating point at that code and temperature
+converged to the running state (I1 1.11 uA). It was the dc temp sweep that ran out of
+Newton iterations, whose limit for each sweep point (itl2) is 50 in ngspice, and its
+transient fall-back left the loop off. With itl2 at 500 the same core deck under the
+fault converged at every point without a fall-back. Setting itl1 and itl2 to 500 in
+every configuration made every configuration pass (``bash .ci/run`` on commit
+8c6cfbf), but CI took 33 min. The tempco bench at tt took 311 s with itl2 at 500
+against 160 s without, so only the model fit's decks raise itl2. ``make records`` on
+commit 5caaee9 then lost one of its 30 mismatch samples at tt the same way (loop off
+at code 31 and -15 C), and that sample's core deck converged at every point with itl2
+at 2000 but not at 500, so the model fit's decks set 2000.
+
+The injectors release when I1 has reached 67 to 135 % of its final value (startup
+bench, all five blocks extracted, the four corners at 3.0 and 5.5 V and at -40 and
+125 C, ``bash .ci/run`` on commit 5caaee9), against the 88 to 136 % of the 1.7 uA
+pull-up. The release point stays open in signoff/pending.
 
 Bias stack at its budget
 ------------------------

@@ -189,7 +189,8 @@ bias, start-up and trim blocks against the built netlists.
        supply.
      - serious
      - The injectors' gate is clamped one VGS above ns by MC, and MI1 and MI2 mirror MC
-       at 0.9 from a self-biased pull-up that rises about 1.4 times from 3.0 to 5.5 V.
+       from a self-biased pull-up that rises about 1.4 times from 3.0 to 5.5 V. They
+       mirror it at five times since the pull-up was cut to 0.2 uA.
      - own rows startup_vref_peak (at most 1.30 V) and startup_iptat_peak (at most 2)
        at every corner, 3.0 and 5.5 V, -40 and 125 C; the startup bench prints the
        release point, which misses its band (pending: startup-release)
@@ -197,9 +198,11 @@ bias, start-up and trim blocks against the built netlists.
      - An injection larger than the replica's trip current releases on injection alone
        and lifts every mirror output with it.
      - serious
-     - Each injector carries at most 0.9 of the pull-up's current, the trip current. The
-       replica sits on nine pnp units, so once the loop runs it sinks about three
-       times the pull-up and always releases (design notes, attempt 3).
+     - Each injector carried at most 0.9 of the pull-up's current, the trip current,
+       with the replica on nine pnp units (design notes, attempt 3). Since the pull-up
+       was cut to 0.2 uA, each injector carries five times it, so this fix no longer
+       holds. The two rows below still pass, and the release point is printed by the
+       startup bench.
      - startup_vref_peak and startup_iptat_peak at ff_hot and ss_cold; the off-state
        injector currents at both supply ends, recorded in the design notes
    * - D2
@@ -256,9 +259,10 @@ bias, start-up and trim blocks against the built netlists.
      - An off signal copied from vp turns the start-up off on its own injection.
      - serious
      - The injectors stop when the replica of MN2, with its gate on vn, sinks the
-       pull-up's current. No copy of vp and no latch is used. A replica unit that also
-       turned the start-up's reference off was built and dropped, because ngspice then
-       found no dc operating point at many sweep points (design notes).
+       pull-up's current. No copy of vp and no latch is used. Two start-ups whose
+       second replica unit also turned the pull-up's source off were built and
+       dropped, because ngspice then found no dc operating point at many sweep points
+       or read the loop off (design notes).
      - own rows startup_fires and enable_fires (at most one firing, every corner, both
        supply and temperature ends); startup and enable_settle
    * - E4
@@ -266,8 +270,9 @@ bias, start-up and trim blocks against the built netlists.
      - minor
      - The kick chain's gates sit on pd, with 24 units, because 36 started the
        reference too late at ss_cold. The start-up's reference and pull-up keep
-       running, so the start-up draws 2.78 uA and the IP 5.74 uA at tt and 5 V. The
-       own row idle_current stays open in signoff/pending.
+       running at a fifth of their former current, so the start-up draws 0.92 uA and
+       the IP 3.87 uA at tt and 5 V (schematics). The 0.3 uA of the plan stays open
+       in signoff/pending (startup-current).
      - own row idle_current; the datasheet's supply current by block (make
        supply-table); the startup row at ss_cold, 3.0 V and -40 C
    * - E5

@@ -11,21 +11,22 @@ code, VREF within 2 uV and every tempco within 0.01 ppm/C, because the fit reads
 core alone and the start-up is off once the loop runs.
 
 ``make records`` on commit c8bf5f1, with the power-down switches, the cut bias stack
-and all five blocks drawn, moved the figures a little, and the tempco histogram in the
-datasheet comes from that run. The tables below the summary still come from
-commit ee1642a.
+and all five blocks drawn, moved the figures a little. ``make records`` on commit
+323a57b, with the start-up cut to a fifth of its current, gave the summary below, and
+the tempco histogram in the datasheet comes from that run. The tables below the
+summary still come from commit ee1642a.
 
 =================================  ===============  ===============
 figure, 1000 draws at tt           best trim        single trim
 =================================  ===============  ===============
-worst tempco                       22.19 ppm/C      59.02 ppm/C
-median tempco                      20.63 ppm/C      26.21 ppm/C
-draws above 30 ppm/C               0                278
-sigma of VREF at 27 C              5.84 mV          0.66 mV
+worst tempco                       22.17 ppm/C      58.95 ppm/C
+median tempco                      20.59 ppm/C      26.17 ppm/C
+draws above 30 ppm/C               0                276
+sigma of VREF at 27 C              5.83 mV          0.66 mV
 codes                              14 to 24         8 to 28
 =================================  ===============  ===============
 
-The single trim sets each draw to the code whose VREF at 27 C is nearest 1.216118 V,
+The single trim sets each draw to the code whose VREF at 27 C is nearest 1.216116 V,
 the model's VREF at the best code at tt. At the corners the best codes are 18 at tt
 and 19 at ss_cold, ff_hot and ss_3v0_low, with 20.3 to 21.2 ppm/C.
 

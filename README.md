@@ -33,12 +33,13 @@ on MN1 hold the supply dependence down, and a MIM filter across R2 with a 9 pF g
 capacitor from vp to vdd holds VREF through fast supply edges. A bias stack of
 0.84 uA sets the cascode gates. The start-up senses the loop through a replica of MN2
 over its own pnp array. While the loop is off, two injectors pull vp and vpc low, each
-bounded to 0.9 of a pull-up that comes from a small self-biased reference, so VREF
-stays below 1.30 V and the PTAT outputs below twice their final current at power-up.
-Once the loop runs, the replica sinks the pull-up's current and the injectors stop.
-The pull-up and its reference keep running (2.8 uA), and a long kick chain on pd starts
-that reference from zero. The en pin powers the IP down: vp and vpc go to vdd, vn and vnc to vss, the
-start-up stops, and vref, node B, node A and MN1's drain are pulled to vss. All five
+with five times the current of a 0.2 uA pull-up that a small self-biased reference
+sets, so VREF stays below 1.30 V and the PTAT outputs below twice their final current
+at power-up. Once the loop runs, the replica sinks the pull-up's current and the
+injectors stop. The pull-up, its reference and the long kick chain on pd that starts
+the reference from zero keep running (0.92 uA). The en pin powers the IP down: vp and
+vpc go to vdd, vn and vnc to vss, the start-up stops, and vref, node B, node A and
+MN1's drain are pulled to vss. All five
 blocks are drawn in Magic, and every row runs on the five extracted blocks with only
 the top level's wiring in SPICE, which carries estimated wire loads.
 
@@ -51,15 +52,12 @@ doc/records.rst keeps the model's records.
 
 ## Results
 
-The figures come from `bash .ci/run` on a clean clone of commit c8bf5f1 with shared/
-beside it, on 2026-12-25, simulated with ngspice. The same run on commit 6cc57e7,
-which since then changed only documents, plots, the pending list's wording, comments,
-a log line and the trim and enable layout scripts (the same GDS, drawn through one
-shared procedure), gave identical values.csv files in all six configurations and took
-11 min 0 s on 8 cores. 59 tests passed, the listed miss still misses, and the five
-block configurations end in SIGNOFF PASS. The whole circuit ends in SIGNOFF OPEN,
-because the own row idle_current is missed and listed in signoff/pending. In
-signoff/pucbandgap.toml every block is the netlist that Magic extracted from its
+The figures come from `bash .ci/run` on a clean clone of commit 5caaee9 with shared/
+beside it, on 2026-12-25, simulated with ngspice. It took 17 min 52 s on 8 cores. 59 tests
+passed, the listed miss still misses, and all six configurations end in SIGNOFF PASS.
+The same run on commit LASTCOMMIT, after which only this README changes, and whose
+other changes since 5caaee9 are the model fit's Newton limit, documents and plots, gave
+LASTRESULT. In signoff/pucbandgap.toml every block is the netlist that Magic extracted from its
 layout (capacitance only), and the top level adds its estimated wire loads. In a
 block's own configuration that block is extracted, and the other blocks run as their
 schematics without wire loads, because the deck includes them. The worst corner is the
@@ -71,46 +69,46 @@ kept as a corner.
 |---|---|---|---|---|---|
 | vref_untrimmed | 1.2119 V | tt | 1.10 to 1.30 V | met | all five blocks extracted |
 | tempco | 21.81 ppm/C | ff_hot | 60 ppm/C | met | all five blocks extracted |
-| tempco_mismatch | 24.60 ppm/C | tt, sample 19 of 30 | 100 ppm/C | met | all five blocks extracted |
+| tempco_mismatch | 24.51 ppm/C | tt, sample 19 of 30 | 100 ppm/C | met | all five blocks extracted |
 | tempco_stretch | 21.81 ppm/C | ff_hot | 30 ppm/C (stretch) | met | all five blocks extracted |
 | line_regulation | 0.420 mV/V | ss_3v0_low, 27 C | 3 mV/V | met | all five blocks extracted |
-| psr_1khz | 56.6 dB | ss_cold, 3.3 V | 40 dB | met | all five blocks extracted |
-| supply_current | 5.74 uA | tt, 5 V, 27 C | 10 uA | met | all five blocks extracted |
-| startup | 80.4 us | ss_cold, -40 C | 100 us | met | all five blocks extracted |
-| model_agreement | 0.188 mV | ss_cold | 2 mV | met | model/pucbandgap.va against all five blocks extracted |
+| psr_1khz | 57.3 dB | ss_3v0_low, 3.3 V | 40 dB | met | all five blocks extracted |
+| supply_current | 3.87 uA | tt, 5 V, 27 C | 10 uA | met | all five blocks extracted |
+| startup | 78.8 us | ss_cold, 125 C | 100 us | met | all five blocks extracted |
+| model_agreement | 0.191 mV | ss_cold | 2 mV | met | model/pucbandgap.va against all five blocks extracted |
 | function_typical | 1.057 uA | tt | 0.9 to 1.1 uA | met | all five blocks extracted |
 | function_corners | 0.747 uA | ss_cold | 0.6 to 1.7 uA | met | all five blocks extracted |
 | loop_gain | 0.646 | ss_cold | 0.8 | met | all five blocks extracted |
 | noise_10hz | 28.1 uV/rtHz | ss_cold | 10 uV/rtHz (stretch) | missed, pending | all five blocks extracted |
-| startup_vpc_high (own) | 69.4 us | ss_cold, -40 C | 100 us | met | all five blocks extracted |
-| supply_step (own) | 28.6 us | ss_cold, 125 C | 100 us | met | all five blocks extracted |
-| supply_edge (own) | 28.7 mV | ss_3v0_low, 125 C | 30 mV | met | all five blocks extracted |
+| startup_vpc_high (own) | 68.6 us | ss_cold, 125 C | 100 us | met | all five blocks extracted |
+| supply_step (own) | 25.9 us | ss_cold, 125 C | 100 us | met | all five blocks extracted |
+| supply_edge (own) | 27.6 mV | ss_3v0_low, 125 C | 30 mV | met | all five blocks extracted |
 | vref_spread (own) | 8.4 mV sigma | tt, 30 samples | 15 mV | met | all five blocks extracted |
 | pnp_ratio (own) | 4.068 | ss_cold | 3.8 to 4.2 | met | model fit of the extracted core |
-| startup_vref_peak (own) | 1.247 V | ss_3v0_low, 5.5 V, -40 C | 1.30 V | met | all five blocks extracted |
-| startup_iptat_peak (own) | 1.64 times final | ss_3v0_low, 5.5 V, -40 C | 2 | met | all five blocks extracted |
+| startup_vref_peak (own) | 1.238 V | ss_3v0_low, 5.5 V, -40 C | 1.30 V | met | all five blocks extracted |
+| startup_iptat_peak (own) | 1.57 times final | ss_cold, 5.5 V, -40 C | 2 | met | all five blocks extracted |
 | startup_fires (own) | 1 | every corner and end | 1 | met | all five blocks extracted |
-| brownout_vref_peak (own) | 1.211 V | ss_3v0_low, 5.5 V, -40 C | 1.30 V | met | all five blocks extracted |
-| brownout_recovery (own) | 69.6 us | ss_cold, 3.0 V, 125 C | 100 us | met | all five blocks extracted |
-| idle_current (own) | 5.74 uA | tt, 5 V, 27 C | 4.5 uA | missed, pending | all five blocks extracted |
+| brownout_vref_peak (own) | 1.217 V | ss_3v0_low, 5.5 V, -40 C | 1.30 V | met | all five blocks extracted |
+| brownout_recovery (own) | 64.4 us | ss_cold, 3.0 V, 125 C | 100 us | met | all five blocks extracted |
+| idle_current (own) | 3.87 uA | tt, 5 V, 27 C | 4.5 uA | met | all five blocks extracted |
 | mirror_headroom (own) | 0.508 V | ss_cold, -40 C | at least 0.42 V | met | all five blocks extracted |
 | mirror_headroom_hot (own) | 0.985 V | ss_cold, 125 C | at least 0.67 V | met | all five blocks extracted |
 | mn1_headroom (own) | 0.361 V | ff_hot, -40 C | at least 0.08 V | met | all five blocks extracted |
-| off_current (own) | 0.219 nA | tt, 5.5 V, 27 C | 1 nA | met | all five blocks extracted |
-| off_current_hot (own) | 0.813 nA | ff_hot, 5.5 V, 125 C | 100 nA | met | all five blocks extracted |
-| enable_settle (own) | 75.8 us | ss_cold, 3.0 V, 125 C | 100 us | met | all five blocks extracted |
-| enable_vref_peak (own) | 1.247 V | ss_3v0_low, 5.5 V, -40 C | 1.30 V | met | all five blocks extracted |
-| enable_iptat_peak (own) | 1.64 times final | ss_3v0_low, 5.5 V, -40 C | 2 | met | all five blocks extracted |
+| off_current (own) | 0.211 nA | tt, 5.5 V, 27 C | 1 nA | met | all five blocks extracted |
+| off_current_hot (own) | 0.810 nA | ff_hot, 5.5 V, 125 C | 100 nA | met | all five blocks extracted |
+| enable_settle (own) | 78.4 us | ss_cold, 3.0 V, 125 C | 100 us | met | all five blocks extracted |
+| enable_vref_peak (own) | 1.238 V | ss_3v0_low, 5.5 V, -40 C | 1.30 V | met | all five blocks extracted |
+| enable_iptat_peak (own) | 1.58 times final | ss_cold, 5.5 V, -40 C | 2 | met | all five blocks extracted |
 | enable_fires (own) | 1 | every corner and end | 1 | met | all five blocks extracted |
-| enable_toggle_recovery (own) | 75.4 us | ss_cold, 3.0 V, 125 C | 100 us | met | all five blocks extracted |
-| enable_toggle_peak (own) | 1.247 V | ss_3v0_low, 5.5 V, -40 C | 1.30 V | met | all five blocks extracted |
+| enable_toggle_recovery (own) | 78.0 us | ss_cold, 3.0 V, 125 C | 100 us | met | all five blocks extracted |
+| enable_toggle_peak (own) | 1.238 V | ss_3v0_low, 5.5 V, -40 C | 1.30 V | met | all five blocks extracted |
 | ramp_disabled (own) | 0.078 V | ss_3v0_low, 5.5 V, -40 C | 0.1 V | met | all five blocks extracted |
 | ramp_disabled_current (own) | 0.25 nA | ff_hot, 5.5 V, -40 C | 1 nA | met | all five blocks extracted |
-| node_b_min (own) | -0.104 V | ss_cold, 5.5 V, 125 C | at least -0.3 V | met | all five blocks extracted |
-| node_a_min (own) | -0.135 V | ss_3v0_low, 5.5 V, -40 C | at least -0.3 V | met | all five blocks extracted |
+| node_b_min (own) | -0.105 V | ss_cold, 5.5 V, 125 C | at least -0.3 V | met | all five blocks extracted |
+| node_a_min (own) | -0.169 V | ss_3v0_low, 5.5 V, -40 C | at least -0.3 V | met | all five blocks extracted |
 | core_vref | 1.2055 V | ff_hot | 1.10 to 1.30 V | met | core extracted, others schematic |
 | bias_line_regulation | 0.300 mV/V | ff_hot, 27 C | 3 mV/V | met | bias extracted, others schematic |
-| startup_settle | 78.0 us | ss_cold, -40 C | 100 us | met | start-up extracted, others schematic |
+| startup_settle | 76.0 us | ss_cold, 125 C | 100 us | met | start-up extracted, others schematic |
 | trim_vref | 1.1579 to 1.2503 V | ff_hot, code 31 | 1.10 to 1.30 V | met | trim extracted, others schematic |
 | trim_monotonic (own) | 1.61 mV | ss_cold | at least 0.5 mV | met | trim extracted, others schematic |
 | trim_bit_weight (own) | 0.939 to 1.008 | tt | 0.75 to 1.25 | met | trim extracted, others schematic |
@@ -120,34 +118,38 @@ kept as a corner.
 |---|---|---|---|
 | pucbandgap_core | 19576 um2 | 20000 um2 | pass |
 | pucbandgap_bias | 1721 um2 | 2000 um2 | pass |
-| pucbandgap_startup | 3984 um2 | 4000 um2 | pass |
+| pucbandgap_startup | 3384 um2 | 4000 um2 | pass |
 | pucbandgap_trim | 194 um2 | 2000 um2 | pass |
 | pucbandgap_enable | 84 um2 | none (goal 500 um2) | pass |
-| whole IP, blocks only | 25558 um2 | 30000 um2 | the top level is not drawn |
+| whole IP, blocks only | 24959 um2 | 30000 um2 | the top level is not drawn |
 
 Each block's area is a goal of its configuration, and DRC runs both KLayout's deck and
 Magic's full rules. The planted faults were read in their logs from the same run. The
 layout fault (one Q1 emitter left off its net) fails the core's LVS on an unmatched pnp
 emitter. The model fault (a dummy pnp drawn into Q1) reads pnp_ratio 5.09 to 5.10. The
 start-up fault (the start-up's vp and vpc ports on nets of their own) leaves VREF at
-0.22 V and I1 at 26 pA at 400 us. The trim fault (b1 and b2 swapped in the top level)
+0.22 V and I1 at 10 pA at 400 us (tt, -40 C). The trim fault (b1 and b2 swapped in the top level)
 reads bit weights of 0.49 to 1.99. The power-down fault (pd and pdb swapped at the
 start-up in the top level) lets the start-up run with en low, which lifts the off
-current to 124.8 uA and VREF to 2.08 V. The trim search picks code 18 at tt and
-ss_cold and 19 at ff_hot and ss_3v0_low. The start-up releases its injectors when I1 has reached 88 to 136 % of its
-final value, later than the 20 to 50 % that was planned (see doc/design_notes.rst).
+current to 122.1 uA and VREF to 2.07 V. The trim search picks code 18 at tt and
+ss_cold and 19 at ff_hot and ss_3v0_low. The start-up releases its injectors when I1
+has reached 67 to 135 % of its final value, later than the 20 to 50 % that was
+planned (see doc/design_notes.rst).
 
-The supply current is 5.74 uA at tt and 5 V, down from 8.49 uA, because the bias stack
-was cut to 0.84 uA. The plan's 3.4 uA needed the start-up to turn its own reference off
-once the loop runs. That version drew 3.17 uA, but ngspice then found no dc operating
-point at many points of the trim search and the line-regulation sweep, so the
-reference keeps running and the start-up draws 2.78 uA (doc/design_notes.rst).
+The supply current is 3.87 uA at tt and 5 V, down from 8.49 uA, because the bias stack
+was cut to 0.84 uA and the start-up's reference and pull-up to a fifth of their
+current. The plan asked for a start-up that turns its own reference off once the loop
+runs and then draws at most 0.3 uA. The five versions tried that stopped the
+reference, replaced it or ran it at tens of nA failed in ngspice's dc analysis, missed
+a start-up row or settled at the wrong current, so the reference keeps running and the
+start-up draws 0.92 uA (doc/design_notes.rst).
 doc/datasheet.rst gives every figure with its conditions, and doc/records.rst the
 model's sweeps over all codes and mismatch draws.
 
 Everything that is not met yet is listed in `signoff/pending`, which CI prints: the
-idle current, the noise stretch figure, the start-up release point and the dVBE band
-of design review finding R6, whose test stays as a listed miss.
+start-up's current once the loop runs, the noise stretch figure, the start-up release
+point and the dVBE band of design review finding R6, whose test stays as a listed
+miss.
 
 ## Ports
 
