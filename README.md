@@ -39,9 +39,9 @@ at power-up. Once the loop runs, the replica sinks the pull-up's current and the
 injectors stop. The pull-up, its reference and the long kick chain on pd that starts
 the reference from zero keep running (0.92 uA). The en pin powers the IP down: vp and
 vpc go to vdd, vn and vnc to vss, the start-up stops, and vref, node B, node A and
-MN1's drain are pulled to vss. All five
-blocks are drawn in Magic, and every row runs on the five extracted blocks with only
-the top level's wiring in SPICE, which carries estimated wire loads.
+MN1's drain are pulled to vss. All five blocks are drawn in Magic, and every row runs
+on the five extracted blocks with only the top level's wiring in SPICE, which carries
+estimated wire loads.
 
 The IP has no digital logic. The trim pins and en are levels, and the seven inverters
 that drive the trim and power-down switches are transistors in every bench, so there
@@ -53,12 +53,12 @@ doc/records.rst keeps the model's records.
 ## Results
 
 The figures come from `bash .ci/run` on a clean clone of commit 5caaee9 with shared/
-beside it, on 2026-12-25, simulated with ngspice. It took 17 min 52 s on 8 cores. 59 tests
-passed, the listed miss still misses, and all six configurations end in SIGNOFF PASS.
-The same run on commit LASTCOMMIT, after which only this README changes, and whose
-other changes since 5caaee9 are the model fit's Newton limit, documents and plots, gave
-LASTRESULT. In signoff/pucbandgap.toml every block is the netlist that Magic extracted from its
-layout (capacitance only), and the top level adds its estimated wire loads. In a
+beside it, on 2026-12-25, simulated with ngspice. 59 tests passed, the listed miss
+still misses, and all six configurations end in SIGNOFF PASS. The same run on commit
+d8388da, which since then changed only the model fit's Newton limit, documents and
+plots, gave identical values.csv files in all six configurations and took 18 min 44 s
+on 8 cores. Only this README has changed after it. In signoff/pucbandgap.toml every
+block is the netlist that Magic extracted from its layout (capacitance only), and the top level adds its estimated wire loads. In a
 block's own configuration that block is extracted, and the other blocks run as their
 schematics without wire loads, because the deck includes them. The worst corner is the
 one where the figure is closest to its limit. The corners are tt, ss_cold and ff_hot
@@ -128,8 +128,8 @@ Magic's full rules. The planted faults were read in their logs from the same run
 layout fault (one Q1 emitter left off its net) fails the core's LVS on an unmatched pnp
 emitter. The model fault (a dummy pnp drawn into Q1) reads pnp_ratio 5.09 to 5.10. The
 start-up fault (the start-up's vp and vpc ports on nets of their own) leaves VREF at
-0.22 V and I1 at 10 pA at 400 us (tt, -40 C). The trim fault (b1 and b2 swapped in the top level)
-reads bit weights of 0.49 to 1.99. The power-down fault (pd and pdb swapped at the
+0.22 V and I1 at 10 pA at 400 us (tt, -40 C). The trim fault (b1 and b2 swapped in
+the top level) reads bit weights of 0.49 to 1.99. The power-down fault (pd and pdb swapped at the
 start-up in the top level) lets the start-up run with en low, which lifts the off
 current to 122.1 uA and VREF to 2.07 V. The trim search picks code 18 at tt and
 ss_cold and 19 at ff_hot and ss_3v0_low. The start-up releases its injectors when I1
