@@ -259,26 +259,28 @@ proc diode {name} {
         [expr {$x + 0.115}] [expr {[bar $name] + 0.115}]
 }
 
-# Mesh vss over the rings of a 3 by 3 pnp array whose lower left corner is (x0, y0)
+# Mesh vss over the rings of an nx by ny pnp array whose lower left corner is (x0, y0)
 # The offsets follow the drawing of the kit's pnp_05v5_W3p40L3p40.
-proc pnp_mesh {x0 y0 pitch size} {
-    set span [expr {2 * $pitch + $size}]
-    set low [expr {$y0 + 0.13}]
-    set high [expr {$y0 + $span - 0.13}]
-    for {set k 0} {$k <= 3} {incr k} {
+proc pnp_mesh {x0 y0 pitch size {nx 3} {ny 3}} {
+    set width [expr {($nx - 1) * $pitch + $size}]
+    set height [expr {($ny - 1) * $pitch + $size}]
+    for {set k 0} {$k <= $nx} {incr k} {
         set a [expr {max(0.13, $pitch * $k - 1.045)}]
-        set b [expr {min($span - 0.13, $pitch * $k + 1.305)}]
-        rect metal1 [expr {$x0 + $a}] $low [expr {$x0 + $b}] $high
-        rect metal1 [expr {$x0 + 0.13}] [expr {$y0 + $a}] [expr {$x0 + $span - 0.13}] [expr {$y0 + $b}]
+        set b [expr {min($width - 0.13, $pitch * $k + 1.305)}]
+        rect metal1 [expr {$x0 + $a}] [expr {$y0 + 0.13}] [expr {$x0 + $b}] [expr {$y0 + $height - 0.13}]
     }
-    for {set i 0} {$i < 3} {incr i} {
-        for {set j 0} {$j < 3} {incr j} {
+    for {set k 0} {$k <= $ny} {incr k} {
+        set a [expr {max(0.13, $pitch * $k - 1.045)}]
+        set b [expr {min($height - 0.13, $pitch * $k + 1.305)}]
+        rect metal1 [expr {$x0 + 0.13}] [expr {$y0 + $a}] [expr {$x0 + $width - 0.13}] [expr {$y0 + $b}]
+    }
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
             set tx [expr {$x0 + $pitch * $i}]
             set ty [expr {$y0 + $pitch * $j}]
-            foreach cx {1.04 5.49} {
+            foreach cx {0.3 1.04 5.49} {
                 rect viali [expr {$tx + $cx}] [expr {$ty + 1.6}] [expr {$tx + $cx + 0.17}] [expr {$ty + 5.1}]
             }
-            rect viali [expr {$tx + 0.3}] [expr {$ty + 1.6}] [expr {$tx + 0.47}] [expr {$ty + 5.1}]
         }
     }
 }

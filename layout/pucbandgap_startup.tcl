@@ -59,26 +59,6 @@ proc finger {name k} {
     return [list [expr {[strip $name $k] + 0.145}] [expr {[strip $name [expr {$k + 1}]] - 0.145}]]
 }
 
-# Mesh vss over the rings of a one-column pnp array whose lower left corner is (x0, y0)
-# The offsets are those of pnp_mesh in draw.tcl.
-proc pnp_column_mesh {x0 y0 units pitch size} {
-    set span [expr {($units - 1) * $pitch + $size}]
-    foreach {a b} [list 0.13 1.305 [expr {$pitch - 1.045}] [expr {$size - 0.13}]] {
-        rect metal1 [expr {$x0 + $a}] [expr {$y0 + 0.13}] [expr {$x0 + $b}] [expr {$y0 + $span - 0.13}]
-    }
-    for {set k 0} {$k <= $units} {incr k} {
-        set a [expr {max(0.13, $pitch * $k - 1.045)}]
-        set b [expr {min($span - 0.13, $pitch * $k + 1.305)}]
-        rect metal1 [expr {$x0 + 0.13}] [expr {$y0 + $a}] [expr {$x0 + $size - 0.13}] [expr {$y0 + $b}]
-    }
-    for {set j 0} {$j < $units} {incr j} {
-        set ty [expr {$y0 + $pitch * $j}]
-        foreach cx {0.3 1.04 5.49} {
-            rect viali [expr {$x0 + $cx}] [expr {$ty + 1.6}] [expr {$x0 + $cx + 0.17}] [expr {$ty + 5.1}]
-        }
-    }
-}
-
 # Stack the kick rows on a 0.72 um pitch in one n-well
 # The rows have no rings of their own. Their gates are one poly sheet per
 # finger column, contacted under the first row, and the strips stay unwired,
@@ -235,7 +215,7 @@ rect metal1 [expr {$q_x0 + $pnp_size - 0.5}] [expr {$q_y0 + 5.0}] \
     [expr {$res_left + 0.1}] [expr {$q_y0 + 7.0}]
 
 # Mesh vss over the pnp rings
-pnp_column_mesh $q_x0 $q_y0 $pnp_units $pnp_pitch $pnp_size
+pnp_mesh $q_x0 $q_y0 $pnp_pitch $pnp_size 1 $pnp_units
 
 # Join the emitters on ns with a metal2 spine
 set ns_x [expr {$q_x0 + $pnp_size / 2.0}]
