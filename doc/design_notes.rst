@@ -598,7 +598,7 @@ the pull-up MPU is one branch (0.5/4 um) instead of four. The injectors are five
 MC (2.31/4.4 um), so that each still pulls about 1 uA out of vp and vpc, and the
 replica is two 10/7.5 um units over two pnp units, sized to trip on the 0.2 uA
 pull-up. The start-up block draws 0.92 uA at tt, 5 V and 27 C, and the IP 3.87 uA
-(supply_blocks deck on the schematics). The kick chain (0.17 uA) and the two reference
+(``make supply-table`` on commit a6076d7, schematics). The kick chain (0.17 uA) and the two reference
 branches keep running, so the start-up stays over the 0.3 uA that the plan asked for,
 which stays open in signoff/pending.
 
@@ -632,9 +632,10 @@ depends on the supply needs a regenerative reference, and the two attempts that
 stopped the start-up's source with the loop (MSb on nb, with and without MPR) failed
 in the dc decks.
 
-The dc analysis sets a second limit. With a pull-up below about 1.5 uA (MPU at 1/4 um
-with 15 RW units, or 2/4 um with 20 or 30 units, injectors at 0.9), the model fit's
-core deck, which solves each temperature from scratch, needed gmin or source stepping
+The dc analysis sets a second limit. These runs used the model fit's core deck at tt
+on scratch copies of the schematic netlists, by hand. With a pull-up below about
+1.5 uA (MPU at 1/4 um with 15 RW units, or 2/4 um with 20 or 30 units, injectors at
+0.9), the core deck, which solves each temperature from scratch, needed gmin or source stepping
 at many points, and with MPU at 1/4 um its transient fall-back read the loop off at
 code 0. The bounded start-up with its 1.7 uA pull-up converged at every point of the
 same deck, with or without starting guesses for the start-up's nodes. The first cut of
@@ -642,7 +643,7 @@ the shipped start-up (replica of two 15/7.5 um units over three pnp units) read 
 0.155 uA at code 31 and -15 C at tt. With the replica of two 10/7.5 um units over two
 pnp units every dc deck (function, tempco with its 30 mismatch samples, line
 regulation, PSR, loop, noise, model fit and model) gave its figure at every corner on
-the schematics. With the first cut's replica, injectors at 5.5 times MC lifted the
+the schematics (``signoff sim`` on a scratch copy, by hand). With the first cut's replica, injectors at 5.5 times MC lifted the
 PTAT outputs to 1.8 times final at ss_cold, 5.5 V and -40 C, and injectors at 3.6
 times slowed the start-up to 96 us at ss_cold, 3.0 V and 125 C.
 
@@ -665,6 +666,15 @@ The injectors release when I1 has reached 67 to 135 % of its final value (startu
 bench, all five blocks extracted, the four corners at 3.0 and 5.5 V and at -40 and
 125 C, ``bash .ci/run`` on commit 5caaee9), against the 88 to 136 % of the 1.7 uA
 pull-up. The release point stays open in signoff/pending.
+
+The start-up's layout was drawn twice for the cut. With the replica at two 10/7.5 um
+units, its row stood about 2.5 um lower than with 15 um units, and Magic found six DRC
+errors (commit 71efacb). The ns wire, placed from the NMOS column, landed on the
+replica's gate bar and over the vn wire, which would short ns to vn (read from the
+placed coordinates, as no LVS ran on that layout), and the rw via below the resistor
+came 0.12 um from the vn wire to MXN. The ns wire now runs between
+MXB and MXS, the s riser from MPU crosses it on metal3, and the rw turn sits above the
+resistor's first strip. The block then passed drc, lvs and pex (3384 um2).
 
 Bias stack at its budget
 ------------------------

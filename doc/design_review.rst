@@ -271,8 +271,9 @@ bias, start-up and trim blocks against the built netlists.
      - The kick chain's gates sit on pd, with 24 units, because 36 started the
        reference too late at ss_cold. The start-up's reference and pull-up keep
        running at a fifth of their former current, so the start-up draws 0.92 uA and
-       the IP 3.87 uA at tt and 5 V (schematics). The 0.3 uA of the plan stays open
-       in signoff/pending (startup-current).
+       the IP 3.87 uA at tt and 5 V (``make supply-table`` on commit a6076d7,
+       schematics). The 0.3 uA of the plan stays open in signoff/pending
+       (startup-current).
      - own row idle_current; the datasheet's supply current by block (make
        supply-table); the startup row at ss_cold, 3.0 V and -40 C
    * - E5

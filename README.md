@@ -37,7 +37,7 @@ with five times the current of a 0.2 uA pull-up that a small self-biased referen
 sets, so VREF stays below 1.30 V and the PTAT outputs below twice their final current
 at power-up. Once the loop runs, the replica sinks the pull-up's current and the
 injectors stop. The pull-up, its reference and the long kick chain on pd that starts
-the reference from zero keep running (0.92 uA). The en pin powers the IP down: vp and
+the reference from zero keep running (0.92 uA on the schematics). The en pin powers the IP down: vp and
 vpc go to vdd, vn and vnc to vss, the start-up stops, and vref, node B, node A and
 MN1's drain are pulled to vss. All five blocks are drawn in Magic, and every row runs
 on the five extracted blocks with only the top level's wiring in SPICE, which carries
@@ -55,9 +55,11 @@ doc/records.rst keeps the model's records.
 The figures come from `bash .ci/run` on a clean clone of commit 5caaee9 with shared/
 beside it, on 2026-12-25, simulated with ngspice. 59 tests passed, the listed miss
 still misses, and all six configurations end in SIGNOFF PASS. The same run on commit
-d8388da, which since then changed only the model fit's Newton limit, documents and
-plots, gave identical values.csv files in all six configurations and took 18 min 44 s
-on 8 cores. Only this README has changed after it. In signoff/pucbandgap.toml every
+02d9d24, which since then changed only the model fit's Newton limit, documents, plots
+and two layout scripts (the same GDS, the start-up's pnp column drawn through the
+shared pnp_mesh), gave identical values.csv files in all six configurations and took
+18 min 25 s on 8 cores. Only documents and the pending list's wording have changed
+after it. In signoff/pucbandgap.toml every
 block is the netlist that Magic extracted from its layout (capacitance only), and the top level adds its estimated wire loads. In a
 block's own configuration that block is extracted, and the other blocks run as their
 schematics without wire loads, because the deck includes them. The worst corner is the
@@ -142,7 +144,8 @@ current. The plan asked for a start-up that turns its own reference off once the
 runs and then draws at most 0.3 uA. The five versions tried that stopped the
 reference, replaced it or ran it at tens of nA failed in ngspice's dc analysis, missed
 a start-up row or settled at the wrong current, so the reference keeps running and the
-start-up draws 0.92 uA (doc/design_notes.rst).
+start-up draws 0.92 uA (`make supply-table` on commit a6076d7, schematics, in
+doc/design_notes.rst).
 doc/datasheet.rst gives every figure with its conditions, and doc/records.rst the
 model's sweeps over all codes and mismatch draws.
 
