@@ -4,7 +4,8 @@ pucbandgap datasheet
 pucbandgap is a trimmed 1.2 V bandgap reference with two 1 uA PTAT bias outputs, for
 a power-management chip on SKY130. It runs from 3.0 to 5.5 V over -40 to 125 C, draws
 about 5.7 uA besides its PTAT outputs, and holds VREF within about 22 ppm/C after a
-trim of R2 over five static pins. An en pin powers it down to under 1 nA. It is built
+trim of R2 over five static pins. An en pin powers it down to under 1 nA with the trim
+pins at vss or vdd. It is built
 from the kit's 5 V MOS devices, pnp_05v5 bipolars, res_high_po resistors and MIM
 capacitors. Its five blocks are drawn in Magic and cover 25558 um2 in all, of which
 the core takes 19576 um2.
@@ -68,9 +69,9 @@ condition                      range
 supply                         3.0 to 5.5 V
 temperature                    -40 to 125 C
 supply ramp at power-up        10 us or slower (benches), from 0 V
-trim pins                      static, within 0.5 V of vss or vdd
+trim pins                      static, at vss or vdd
 en                             within 0.5 V of vss or vdd, edges of 100 ns (benches)
-iptat1, iptat2 voltage         0 V to vdd - 0.6 V
+iptat1, iptat2 voltage         0 V to vdd - 0.8 V
 load on vref                   a MOS gate and up to 0.5 pF of wiring (benches)
 =============================  =====================================================
 
@@ -154,7 +155,7 @@ row says.
      - 10 uA
      - extracted
    * - supply current, en low
-     - 5.5 V, outputs loaded, 27 C (typ) and 125 C (max)
+     - 5.5 V, outputs loaded, trim pins at vss or vdd, 27 C (typ) and 125 C (max)
      -
      - 0.21 nA
      - 0.81 nA
@@ -303,10 +304,12 @@ You can trim in one of two ways:
    the corners, with code 18 at tt and ss_cold and code 19 at ff_hot and ss_3v0_low.
 #. Single trim at 27 C. Measure VREF at 27 C and set the code whose VREF is nearest
    1.2161 V, the model's VREF at the best code at tt (the circuit reads 1.2162 V
-   there). Over 1000 model draws at tt this keeps every part under 60 ppm/C (worst
-   59.0, median 26.2 ppm/C, ``make records`` on commit 323a57b) and VREF within a
-   sigma of 0.66 mV, but 28 % of the parts exceed 30 ppm/C (doc/records.rst). The
-   worst part is within 1 ppm/C of the limit, so use the best trim where you can.
+   there). Over 1000 model draws at tt this gives a median of 26.2 ppm/C (``make
+   records`` on commit 323a57b) and VREF within a sigma of 0.66 mV, and 28 % of the
+   draws exceed 30 ppm/C (doc/records.rst). On the transistors, a mismatch sample at tt
+   exceeded 60 ppm/C after a single trim: the model draws understate the spread of
+   VREF after trim that the transistors show, so their single-trim tail is too short.
+   Use the best trim.
 
 VREF after best trim spreads with the pair offset, which the trim can't remove. Over
 200 mismatch samples at tt on the extracted core (``signoff sim signoff/pucbandgap.toml
@@ -362,6 +365,12 @@ with the injectors held off. The core pulls vref to vss through a long NMOS, and
 B, node A and MN1's drain with it, so that the charge on the filter and on the pair's
 gates cannot push those nodes below ground. Every switch is long, and at ff, 5.5 V and
 125 C their leakage moves VREF by 12 uV while the IP runs.
+
+The en-low figures below hold with the trim pins at vss or vdd. The trim inverters run
+from vdd and en does not gate them, so a trim pin held 0.5 V inside its rail leaves
+0.5 V of gate drive on the inverter transistor that should be off, which then conducts
+against the other. That current takes the en-low supply current above 1 nA at 27 C and
+above 100 nA at 125 C, and it adds to the supply current while the IP runs too.
 
 ======================================  ============================  ==========  ===============
 figure                                  conditions                    value       limit
@@ -419,8 +428,10 @@ total                      3.87 uA             5.68 uA
 Load on vref
 ------------
 
-vref is the top of R2, driven by a cascoded current of about 0.5 uA, so its source
-impedance is about R2, near 1 MOhm. A DC load of 2 nA moves VREF by about 2 mV. Connect
+vref is the top of R2, driven by a cascoded current of about 0.5 uA. Its source
+impedance is R2 plus a share from the loop, because a load current at vref also moves
+node B and, through MN2 and the mirror, I1. So it is above 1 MOhm, and a DC load of
+2 nA moves VREF by more than 2 mV. Connect
 vref to MOS gates only, and buffer it for anything else. The benches load it with the
 gate of a 20/2 um nfet and 0.5 pF. The filter capacitor and R2 set a pole near 20 kHz,
 and a larger capacitance on vref lowers it further and lengthens the start-up.
@@ -429,9 +440,11 @@ PTAT outputs
 ------------
 
 iptat1 and iptat2 are cascoded copies of I1. They are about 1.06 uA at 27 C at tt and
-rise with absolute temperature. They need about 0.6 V between vdd and the pin to stay
-within 0.5 % of their current. The benches load each with a diode-connected 2/4 um
-nfet.
+rise with absolute temperature. They need about 0.8 V between vdd and the pin to stay
+within 0.5 % of their current. With the pin at vdd - 0.6 V the current falls by more
+than 0.5 % at 125 C, because the output cascodes MPB1C and MPB2C leave saturation
+there. The benches load each with a diode-connected 2/4 um nfet and do not move the
+pins.
 
 Model
 -----

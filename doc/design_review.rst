@@ -284,3 +284,10 @@ bias, start-up and trim blocks against the built netlists.
        -0.46 V.
      - own rows node_b_min and node_a_min (at least -0.3 V, every corner, both supply
        and temperature ends)
+   * - F1
+     - Datasheet and README claims held under fewer conditions than stated: PTAT
+       compliance, en-low current, single trim, vref impedance.
+     - minor
+     - Claims narrowed in words.
+     - The datasheet's words; no bench moves the PTAT pins or holds trim pins inside
+       their rails.

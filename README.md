@@ -160,7 +160,7 @@ miss.
 |---|---|---|
 | vdd | supply | 3.0 to 5.5 V |
 | vss | ground | substrate and pnp collectors |
-| vref | output | 1.2 V, about 1.1 MOhm source impedance, for gate loads only |
+| vref | output | 1.2 V, above 1 MOhm source impedance, for gate loads only |
 | iptat1, iptat2 | output | 1 uA PTAT currents at 27 C, sourced into 0 V to vdd - 0.8 V |
 | trim4 to trim0 | input | R2 trim code at 0 V or vdd; a 1 puts its segment in series |
 | en | input | 0 V powers the IP down, vdd runs it; held at vdd through 10 kOhm in every bench of the specification |
