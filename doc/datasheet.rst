@@ -5,10 +5,9 @@ pucbandgap is a trimmed 1.2 V bandgap reference with two 1 uA PTAT bias outputs,
 a power-management chip on SKY130. It runs from 3.0 to 5.5 V over -40 to 125 C, draws
 about 5.7 uA besides its PTAT outputs, and holds VREF within about 22 ppm/C after a
 trim of R2 over five static pins. An en pin powers it down to under 1 nA with the trim
-pins at vss or vdd. It is built
-from the kit's 5 V MOS devices, pnp_05v5 bipolars, res_high_po resistors and MIM
-capacitors. Its five blocks are drawn in Magic and cover 25558 um2 in all, of which
-the core takes 19576 um2.
+pins at vss or vdd. It is built from the kit's 5 V MOS devices, pnp_05v5 bipolars,
+res_high_po resistors and MIM capacitors. Its five blocks are drawn in Magic and cover
+25558 um2 in all, of which the core takes 19576 um2.
 
 The IP has no digital logic. The trim pins and en are levels, and the seven inverters
 that drive the trim and power-down switches are transistors in every testbench, so no
@@ -155,7 +154,7 @@ row says.
      - 10 uA
      - extracted
    * - supply current, en low
-     - 5.5 V, outputs loaded, trim pins at vss or vdd, 27 C (typ) and 125 C (max)
+     - 5.5 V, outputs loaded, 27 C (typ) and 125 C (max)
      -
      - 0.21 nA
      - 0.81 nA

@@ -141,9 +141,8 @@ gap is not the schematic's draws. It must come from terms that the model leaves 
 such as the offset's own drift with temperature in each sample and the correlation
 between groups (an MP2 mismatch moves both I2 and the pair offset). Neither was
 measured separately. Use the transistor figures for VREF after trim, and the model for
-the tempco after best trim and the code spread. For the same reason the model's
-single-trim tempco tail is too short, so its single-trim yields above do not hold for
-the transistors.
+the tempco after best trim and the code spread; its single-trim yields above do not
+hold for the transistors.
 
 Failures
 --------
